@@ -1,5 +1,4 @@
 * tica transimpedance and bandwidth from each input
-.include ../circuits/core.sp
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp

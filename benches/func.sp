@@ -1,5 +1,4 @@
 combiner function: four pulses at once against one pulse of their sum
-.include ../circuits/core.sp
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp

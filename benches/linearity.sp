@@ -1,5 +1,4 @@
 combiner linearity: 10 to 60 uA pulses on input 1 and shared by all four
-.include ../circuits/core.sp
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp

@@ -1,5 +1,4 @@
 * tica differential output offset in the dark
-.include ../circuits/core.sp
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp

@@ -1,5 +1,4 @@
 * operating point: rest levels, headroom and branch currents
-.include ../circuits/core.sp
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp
@@ -26,7 +25,7 @@ end
 * rest levels
 let in_v = v(in1)
 let boost_v = v(xdut.boost1)
-let x_v = v(xdut.xcore.xa1)
+let x_v = v(xdut.xcore.xa)
 let sum_v = v(xdut.sum)
 let out_v = v(outp)
 let tail_v = v(xdut.xbalun.tail)
@@ -34,7 +33,7 @@ print in_v boost_v x_v sum_v out_v tail_v
 
 * headroom
 let pboost_vsd = v(vdd) - v(xdut.boost1)
-let m1_vds = v(xdut.xcore.xa1) - v(in1)
+let m1_vds = v(xdut.xcore.xa) - v(in1)
 let sink_vds = v(xdut.xcore.xrgc1.sink) - v(xdut.xcore.xrgc1.deg)
 print pboost_vsd m1_vds sink_vds
 

@@ -1,5 +1,4 @@
 combiner overload recovery: 2 mA pulse on input 1
-.include ../circuits/core.sp
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp

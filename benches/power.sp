@@ -1,5 +1,4 @@
 * tica supply power in the dark
-.include ../circuits/core.sp
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp

@@ -1,5 +1,4 @@
 * stability: return ratio of every loop by double injection
-.include ../circuits/core.sp
 .include photodiode.sp
 .include comparator_load.sp
 

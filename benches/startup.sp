@@ -1,5 +1,4 @@
 * startup: reference current after a supply ramp from 0 V over its operating point
-.include ../circuits/core.sp
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp

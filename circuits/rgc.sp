@@ -3,7 +3,6 @@
 * common gate
 * m1 sits in its own p-well tied to in: no body effect, which buys 0.13 V for the booster source at 1.62 V
 xm1 out gate in in sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.9 ps=72.9 ; weak inversion at 0.25 mA, gm1 near 5 mS
-cwell in vdd 40f ; estimate: m1 p-well to deep n-well
 
 * booster
 xm2 boost in vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.9 ps=72.9 ; gm2 near 7 mS at 0.41 mA, the input rests at vgs2
@@ -20,7 +19,4 @@ xmc in ncas sink vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=13 as=13 pd=92.6
 xms sink nsink deg vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=13 as=13 pd=92.6 ps=92.6 ; long for matching, 0.15 V saturation edge
 xrd deg vss vss sky130_fd_pr__res_high_po w=4 l=4.1 ; 440 ohm, 0.11 V: the degeneration sets the sink noise
 
-* wire load
-cwb boost vss 20f ; estimate
-cwi in vss 30f ; estimate: input pad route
 .ends rgc

@@ -22,4 +22,12 @@ cwa ia vss 50f ; estimate: core to second combiner
 cwb ib vss 50f ; estimate
 cwk vkeep vss 50f ; estimate
 cwc vclamp vss 100f ; estimate: clamp gate line
+cwi1 in1 vss 30f ; estimate: input pad route
+cwi2 in2 vss 30f ; estimate
+cwi3 in3 vss 30f ; estimate
+cwi4 in4 vss 30f ; estimate
+cwb1 boost1 vss 20f ; estimate: booster output to m1 gate
+cwb2 boost2 vss 20f ; estimate
+cwb3 boost3 vss 20f ; estimate
+cwb4 boost4 vss 20f ; estimate
 .ends tica

@@ -53,7 +53,7 @@ def test_top_ports():
 def test_corners_reach_both_ends():
     limits = tomllib.loads((ROOT / "signoff" / "tica.limits.toml").read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
-    assert set(corners) == {"tt", "ss_hot", "ss_cold", "ff_cold"}
+    assert set(corners) == {"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"}
     temperatures = {corner["temp"] for corner in corners.values()}
     supplies = {corner["vdd"] for corner in corners.values()}
     assert min(temperatures) == -40 and max(temperatures) == 105
@@ -63,6 +63,6 @@ def test_corners_reach_both_ends():
 def test_configuration_lists_every_block():
     config = tomllib.loads((ROOT / "signoff" / "tica.toml").read_text())
     cells = set(config["library"]["cells"])
-    assert cells == {"rgc", "clamp", "comb1", "comb2", "lpf", "balun", "bias"}
+    assert cells == {"core", "clamp", "comb2", "lpf", "balun", "bias"}
     for cell in cells:
         assert (ROOT / "circuits" / f"{cell}.sp").is_file()

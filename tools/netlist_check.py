@@ -32,6 +32,11 @@ def problems(text, name, own_cells):
         where = f"{name}:{number}"
         if head == ".subckt":
             subckts.append(words[1])
+        elif head == ".include":
+            # a parent block such as the core includes its own children, and nothing else
+            target = Path(words[1]).stem if len(words) == 2 else ""
+            if target not in own_cells or Path(words[1]).name != f"{target}.sp":
+                found.append(f"{where}: {' '.join(words)} includes no block of this project")
         elif head.startswith("."):
             if head != ".ends":
                 found.append(f"{where}: control line {words[0]} in a block")
