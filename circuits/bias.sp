@@ -27,9 +27,9 @@ xmpk vkd refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 
 * a sink copy on the sink gate feeds the cascode copy, so the cascode's vgs and the room under it follow the sink current
 xmcs cmir loopb cdeg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; sink at 1/10
 xrcs cdeg vss vss sky130_fd_pr__res_high_po w=1 l=12.8 ; degeneration at 1/10, 4.4 kohm
-xmcm cmir cmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; 25 uA at tt
+xmcm cmir cmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; a tenth of the sink current, 25 uA at tt
 xmcp ncd cmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcd ncd ncd cfoot vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 ; sink copy at a sixth of its w/l: vgs = vth + 2.4 vov
+xmcd ncd ncd cfoot vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 ; sink copy at a sixth of its w/l: its vgs of vth + 2.4 vov leaves each sink 1.7 vov less the cascode's body effect
 xrc cfoot vss vss sky130_fd_pr__res_high_po w=1 l=12.8 ; degeneration at 1/10
 
 * supply divider, 14 units of 10 kohm
@@ -59,7 +59,7 @@ xm1r rx rgate rin rin sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.9 as=2.9
 xd1r rgate rgate rmid rmid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 ; booster load copy
 xd2r rmid rmid vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xmsp rgate pbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 nf=1 ad=1.51 as=1.51 pd=11.0 ps=11.0 ; a quarter of the booster load current, 28 uA
-xmcr2 vss vclamp rin rin sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=3 ad=4.18 as=4.18 pd=29.8 ps=29.8 ; clamp at 1/4, so the replica sees what a clamp takes at rest
+xmrc vss vclamp rin rin sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=3 ad=4.18 as=4.18 pd=29.8 ps=29.8 ; clamp at 1/4, so the replica sees what a clamp takes at rest
 
 * replica of the first combiner: 8 units of r1 for a quarter of twice the current
 xr1r1 vdd r1n1 vdd sky130_fd_pr__res_high_po w=2 l=5.53
@@ -96,8 +96,9 @@ xcc loopb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, dominant pole of the 
 * keeper gate: 7/14 of vdd plus the vgs of a keeper copy
 xmkd vkd vkd d7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeper at 1/10, so the keeper takes about 1 uA when sum reaches d7
 
-* clamp gate: a clamp copy at 1/100 with 10 uA, its source a follower's vsg less 0.15 V above the replica input
-* the follower is a pfet_01v8 like the clamps, so the threshold follows their own vth, and its gate draws nothing from the replica
+* clamp gate: a clamp copy at 1/100 with 10 uA, its source one follower vsg above the replica input
+* the follower is a pfet_01v8 like the clamps, so a clamp at rest sits near zero vsg at every corner and turns on once
+* its input rises by about one vth; the follower's gate draws nothing from the replica
 xmpt ctop refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 20 uA, 10 uA of it for the follower
 xmpf vss rin ctop ctop sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; follower at the copy's density
 xmcl vcd vcd ctop ctop sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; own n-well like the clamps

@@ -77,3 +77,33 @@ The plan was reviewed before any circuit was designed, and read a second time la
      - risks stability
      - The reference loop is broken at refa/refb and probed. The replica input has no booster, so it adds no loop. The reference loop is a positive-feedback loop whose gain stays below 0 dB, so it has no crossover and no phase margin. Its peak gain is held by an own row instead.
      - Stability bench at every corner, row ``reference_loop`` (peak gain at most -3 dB).
+   * - DR14
+     - Clamps at rest at ff, 1.62 V, 105 C with low resistors. The clamp's margin was vgs1 less the clamp copy's resistor drop, and both moved the wrong way, so each clamp took 45 uA at rest. The replica had no clamp, so x fell and both M3 went into triode (zt 61.9 dBOhm, linearity 16.3 %).
+     - blocks zt, linearity and noise
+     - The clamp copy's source sits one follower vsg above the replica input, with the follower a pfet_01v8 like the clamps, so a clamp at rest sits near zero vsg. A clamp at a quarter of the size sits on the replica input. ff_hot is a locked corner.
+     - Rows clamp_rest (levels bench) and clamp_share (linearity bench) at every corner. The overload bench at every corner.
+   * - DR15
+     - The replica loop at sf, 1.62 V, -40 C. The cascode copy's current did not follow the sink current, the sink fell into triode and the loop's gain stayed below 0 dB (sum 1.064 V against 1.157 V).
+     - blocks the bias
+     - The cascode copy is fed by a sink copy on the sink gate and is a sink copy at a sixth of its w/l, so the room under each cascode follows the sink's saturation voltage.
+     - Rows sum_level and sink_headroom (levels bench) at every corner. The stability bench at every crossing in ``make crossings``.
+   * - DR16
+     - xd1, the booster load's copy of M1, has its body on mid. Drawn in the substrate its body would be vss, and LVS would fail on the clean core.
+     - blocks LVS
+     - xd1 sits in an isolated p-well of its own tied to mid, as each M1 sits in one tied to its input.
+     - LVS of the core configuration on the clean layout, then the layout fault.
+   * - DR17
+     - rwa and rwb of comb1 are metal resistors that Magic extracts only under a resistor marker, so a plain route would merge the nets and lose devices in LVS.
+     - blocks LVS
+     - The route resistors and every wire-load estimate of the core are gone from rgc.sp and comb1.sp. The estimates for the input routes and the booster-to-gate joins now sit in tica.sp, outside the drawn core.
+     - LVS of the core configuration.
+   * - DR18
+     - Probes of devices and inner nets of the core do not exist in the extracted netlist, so the ac, noise and linearity benches would be voided on the drawn core.
+     - blocks zt, bw, noise and linearity
+     - The benches that signoff runs probe only the core's ports, the labelled nets xa and xb and the blocks that stay schematic. The device probes moved to benches run by ``make probes`` with ``--schematic``.
+     - Every row of the whole circuit on the extracted core in the signoff run.
+   * - DR19
+     - A res_high_po has a head resistance at each device. R1 split into two series halves would be 1300 ohm instead of 1100 ohm while LVS still matches, so x would drop 0.1 V more than the replica's.
+     - blocks the sum level
+     - R1 and Rs are drawn from units of the replica's own size, two in series by two in parallel, and comb1.sp is written with the same units.
+     - Row x_level (levels bench), x of each pair against the replica's within 1 % at every corner on the extracted core.

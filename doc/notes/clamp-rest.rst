@@ -1,0 +1,12 @@
+Clamps conducting at rest at the fast hot corner
+================================================
+
+Cause
+-----
+The clamp gate was set by a clamp copy whose source sat 20 kohm times 10 uA under the replica's M1 gate. A clamp at rest therefore kept a margin of vgs1 less that drop, about 0.45 V at tt. At ff, 1.62 V, 105 C with low resistors vgs1 falls and the reference current rises, so the margin collapsed and each clamp took 45 uA at rest. The replica had no clamp, so that current flowed through M1 and R1 unseen, pulled x 27 % further below vdd than the replica's and put both M3 in triode. The levels bench on the first cut (`signoff sim` of `benches/levels.sp` at ff_hot on the landed circuits, 2026-12-20) gives clamp_rest_ua 45.4, sum_err_pct +18.6 and x_err_pct +27.4, and the linearity bench a clamp share of 5.0 % of a 60 uA pulse.
+
+Fix
+---
+The clamp copy's source now sits one follower vsg above the replica input. The follower is a pfet_01v8 with its gate on the replica input and its own n-well, run at the copy's current density, so a clamp at rest sits near zero vsg at every corner and turns on once its input rises by about one threshold. The follower's gate draws no current from the replica. A clamp at a quarter of the size sits on the replica input, so whatever the clamps take at rest is seen by the replica loop as well.
+
+The levels bench of 2026-12-20 (`signoff sim signoff/tica.toml levels`, five corners, schematic) gives at most 0.66 uA at rest (ff_hot), a sum level within -0.44 and +0.22 % of 5/7 of vdd, and x within 0.53 % of the replica's. The rows clamp_rest, clamp_share, sum_level and x_level hold these at every corner. The overload bench still recovers to within 1.8 mV at 30 ns at every corner, because the input now rises by about one threshold before the clamp takes the pulse.
