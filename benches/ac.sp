@@ -28,12 +28,6 @@ if settle > 1e-3
   echo "operating point not settled: ref is $&settle V from sum"
 else
 
-  * m3 small-signal parameters
-  let m3_gm_ms = 1e3 * @m.xdut.xcore.xcomb1a.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let m3_gds_us = 1e6 * @m.xdut.xcore.xcomb1a.xm3.msky130_fd_pr__pfet_01v8_lvt[gds]
-  echo "m3_gm_ms = $&m3_gm_ms"
-  echo "m3_gds_us = $&m3_gds_us"
-
   set opplot = $curplot
   save outp outn in1 xdut.boost1
   let ztmax = -1e3

@@ -25,10 +25,7 @@ xload outp outn vdd 0 comparator_load
 
 .control
 save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(xdut.xbalun.tail)
-save v(xdut.xcore.xcomb1a.src) v(xdut.ia) v(xdut.xcore.xcomb1b.src) v(xdut.ib)
 save @m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xcomb1a.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xcore.xcomb1b.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id]
 
 * peaks file
@@ -55,28 +52,21 @@ foreach ua 10 20 30 40 50 60
   echo "single $ua $&base $&top $&bottom" >> linearity_peaks.txt
 end
 
-* headroom at the output peak of the 60 uA run
+* balun headroom at the output peak of the 60 uA run
 meas tran peak_time max_at diff from=20n to=80n
 meas tran sum_v find v(xdut.sum) at=peak_time
 meas tran tail_vds find v(xdut.xbalun.tail) at=peak_time
 meas tran tail_vdsat find @m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8[vdsat] at=peak_time
-let m3a_vsd = v(xdut.xcore.xcomb1a.src) - v(xdut.ia)
-let m3b_vsd = v(xdut.xcore.xcomb1b.src) - v(xdut.ib)
-meas tran m3a_vsd_peak find m3a_vsd at=peak_time
-meas tran m3b_vsd_peak find m3b_vsd at=peak_time
-meas tran m3a_vdsat find @m.xdut.xcore.xcomb1a.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=peak_time
-meas tran m3b_vdsat find @m.xdut.xcore.xcomb1b.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=peak_time
 let tail_margin_v = tail_vds - tail_vdsat
-let m3a_margin_v = m3a_vsd_peak - abs(m3a_vdsat)
-let m3b_margin_v = m3b_vsd_peak - abs(m3b_vdsat)
 
-* clamp current
+* clamp current, and its share of the 60 uA pulse
 let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
 meas tran clamp_rest avg clamp_current from=18n to=20n
 meas tran clamp_peak max clamp_current from=20n to=80n
 let clamp_rest_ua = 1e6 * clamp_rest
 let clamp_peak_ua = 1e6 * clamp_peak
-print sum_v tail_margin_v m3a_margin_v m3b_margin_v clamp_peak_ua clamp_rest_ua
+let clamp_share_pct = 100 * (clamp_peak - clamp_rest) / 60u
+print sum_v tail_margin_v clamp_peak_ua clamp_rest_ua clamp_share_pct
 
 * the same totals shared equally by all four inputs
 foreach ua 10 20 30 40 50 60

@@ -61,60 +61,10 @@ else
     alter ipd{$input} acmag=0
   end
 
-  * integrated output noise of input 1 by block, in uV rms
+  * integrated output noise of input 1 by device, which the post script sums by block
   setplot $firstplot
-  let photodiode = 0
-  let m1 = 0
-  let booster = 0
-  let sink = 0
-  let clamp = 0
-  foreach n 1 2 3 4
-    let photodiode = photodiode + onoise_total_r.xpd{$n}.rs^2
-    let m1 = m1 + onoise_total.m.xdut.xcore.xrgc{$n}.xm1.msky130_fd_pr__nfet_01v8_lvt^2
-    let booster = booster + onoise_total.m.xdut.xcore.xrgc{$n}.xm2.msky130_fd_pr__nfet_01v8_lvt^2
-    let booster = booster + onoise_total.m.xdut.xcore.xrgc{$n}.xmp.msky130_fd_pr__pfet_01v8_lvt^2
-    let booster = booster + onoise_total.m.xdut.xcore.xrgc{$n}.xd1.msky130_fd_pr__nfet_01v8_lvt^2
-    let booster = booster + onoise_total.m.xdut.xcore.xrgc{$n}.xd2.msky130_fd_pr__nfet_01v8_lvt^2
-    let sink = sink + onoise_total.m.xdut.xcore.xrgc{$n}.xmc.msky130_fd_pr__nfet_01v8^2
-    let sink = sink + onoise_total.m.xdut.xcore.xrgc{$n}.xms.msky130_fd_pr__nfet_01v8^2
-    let sink = sink + onoise_total_r.xdut.xcore.xrgc{$n}.xrd.rbody^2 + onoise_total_r.xdut.xcore.xrgc{$n}.xrd.rhead^2
-    let clamp = clamp + onoise_total.m.xdut.xclamp{$n}.xmc.msky130_fd_pr__pfet_01v8^2
-  end
-  let r1 = 0
-  let m3 = 0
-  let rs = 0
-  foreach pair a b
-    let r1 = r1 + onoise_total_r.xdut.xcore.xcomb1{$pair}.xr1.rbody^2 + onoise_total_r.xdut.xcore.xcomb1{$pair}.xr1.rhead^2
-    let m3 = m3 + onoise_total.m.xdut.xcore.xcomb1{$pair}.xm3.msky130_fd_pr__pfet_01v8_lvt^2
-    let rs = rs + onoise_total_r.xdut.xcore.xcomb1{$pair}.xrs.rbody^2 + onoise_total_r.xdut.xcore.xcomb1{$pair}.xrs.rhead^2
-  end
-  let r4 = onoise_total_r.xdut.xcomb2.xr4.rbody^2 + onoise_total_r.xdut.xcomb2.xr4.rhead^2
-  let balun = onoise_total.m.xdut.xbalun.xmp.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xbalun.xmn.msky130_fd_pr__nfet_01v8_lvt^2
-  let balun = balun + onoise_total.m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8^2
-  foreach res xrp xrn xlp xln
-    let balun = balun + onoise_total_r.xdut.xbalun.{$res}.rbody^2 + onoise_total_r.xdut.xbalun.{$res}.rhead^2
-  end
-
-  * the bias block takes what the named groups leave, so no name inside it is needed
-  let named = photodiode + m1 + booster + sink + clamp + r1 + m3 + rs + r4 + balun
-  let rest = max(onoise_total^2 - named, 0)
-  foreach group photodiode m1 booster sink clamp r1 m3 rs r4 balun rest
-    let contrib_{$group}_uv = 1e6 * sqrt({$group})
-  end
-  let contrib_total_uv = 1e6 * onoise_total
-  echo "contributions of input 1, uV rms from 1 MHz to 1 GHz"
-  echo "contrib_photodiode_uv = $&contrib_photodiode_uv"
-  echo "contrib_m1_uv = $&contrib_m1_uv"
-  echo "contrib_booster_uv = $&contrib_booster_uv"
-  echo "contrib_sink_uv = $&contrib_sink_uv"
-  echo "contrib_clamp_uv = $&contrib_clamp_uv"
-  echo "contrib_r1_uv = $&contrib_r1_uv"
-  echo "contrib_m3_uv = $&contrib_m3_uv"
-  echo "contrib_rs_uv = $&contrib_rs_uv"
-  echo "contrib_r4_uv = $&contrib_r4_uv"
-  echo "contrib_balun_uv = $&contrib_balun_uv"
-  echo "contrib_bias_rest_uv = $&contrib_rest_uv"
-  echo "contrib_total_uv = $&contrib_total_uv"
+  set filetype=ascii
+  write noise_input1.raw
 
   * lone poly resistor at 1 MHz
   noise v(rpoly) irpoly lin 1 1meg 1meg

@@ -22,10 +22,20 @@ xlpf sum ref 0 lpf
 xbalun sum ref outp outn ntail vdd 0 balun
 xbias vdd 0 nsink ncas pboost ntail vkeep vclamp loopa loopb refa refb bias
 xload outp outn vdd 0 comparator_load
+
+* wire loads of tica.sp
 cwa ia 0 50f
 cwb ib 0 50f
 cwk vkeep 0 50f
 cwc vclamp 0 100f
+cwi1 in1 0 30f
+cwi2 in2 0 30f
+cwi3 in3 0 30f
+cwi4 in4 0 30f
+cwb1 boost1 0 20f
+cwb2 boost2 0 20f
+cwb3 boost3 0 20f
+cwb4 boost4 0 20f
 
 * probes
 vp1 gate1 boost1 dc 0 ac 0

@@ -5,9 +5,9 @@ xmp outp inp sp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=13 as=13 pd=9
 xmn outn inn sn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=13 as=13 pd=92.6 ps=92.6
 
 * degeneration and tail
-xrp sp tail vss sky130_fd_pr__res_high_po w=6 l=7.2 ; 460 ohm keeps the pair linear over 0.2 V
-xrn sn tail vss sky130_fd_pr__res_high_po w=6 l=7.2
-xmt tail ntail vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.6 as=24.6 pd=175 ps=175 ; 0.4 mA, wide for a low saturation edge at ss_cold
+xrp sp tail vss sky130_fd_pr__res_high_po w=12 l=15.7 ; 460 ohm keeps the pair linear over 0.2 V, 12 um wide because its mismatch set the offset
+xrn sn tail vss sky130_fd_pr__res_high_po w=12 l=15.7
+xmt tail ntail vss vss sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=27.1 as=27.1 pd=192 ps=192 ; 0.44 mA, for room at high resistors and -40 C, wide for a low saturation edge
 
 * loads
 xlp vdd outp vss sky130_fd_pr__res_high_po w=6 l=33.8 ; 1.9 kohm, 6 um wide for 0.5 % matching

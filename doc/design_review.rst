@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and read a second time later. The reviewers worked concrete cases through it by hand and ran no circuit. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, and read a second time later. A third reading took the landed first cut, the crossings and the plan of the drawn core (DR14 to DR19). The reviewers worked concrete cases through it by hand and ran no circuit. The figures of the first cut in DR14 and DR15 come from its crossing runs. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan was reviewed before any circuit was designed, and read a second time la
    * - DR1
      - Noise at tt. The boosters' noise voltage drives current through the 2 pF cells and rises with frequency. With gm2 near 1.3 mS, plain sinks and an unfiltered nsink the total reached 0.54 to 0.65 uA against 0.4 uA.
      - blocks noise
-     - Booster M2 at 7.4 mS at tt and 4.4 mS or more at every corner, as a 64 um lvt device in weak inversion (op bench, 2026-12-20). Cascoded sinks with res_high_po degeneration. nsink, ncas and pboost filtered by kit RCs at 53 kHz.
-     - Noise bench at every corner, with per-device contributions at tt, ss_hot and ff_cold and a lone res_high_po run against 4kT/R. The run with the nsink filter shorted in a copy is not built yet.
+     - Booster M2 at 7.4 mS at tt and 4.4 mS or more at every corner, as a 64 um lvt device in weak inversion (op_devices bench through ``make probes``, 2026-12-20). Cascoded sinks with res_high_po degeneration. nsink, ncas and pboost filtered by kit RCs at 53 kHz.
+     - Noise bench at every corner with contributions by block, per-device contributions of the core through ``make probes``, and a lone res_high_po run against 4kT/R. ``make noise-nsink-short`` (2026-12-20, schematic) raises in_ua from 0.314 to 0.337 uA at tt, 0.306 to 0.321 at ss_hot and 0.312 to 0.347 at ff_cold, so the filter is worth 5 to 11 %.
    * - DR2
      - The booster loops sit inside the drawn core and the replica loop inside the bias block, so no probe could break them in an extracted cell.
      - blocks stability
      - Booster output and M1 gate are separate ports of rgc and core, joined in tica.sp. The bias block brings out loopa/loopb (replica loop) and refa/refb (reference loop).
-     - Stability bench at every corner: four booster margins and the replica margin as ``pm_deg``. The case with a stronger booster load in a copy is not built yet.
+     - Stability bench at every corner: four booster margins and the replica margin as ``pm_deg``. ``make stability-weak-load`` (2026-12-20, schematic), with the booster load diodes at half width and so a higher booster gain, lowers the booster margins from 112.9 to 103.4 degrees at tt, 108.0 to 97.7 at ss_hot and 120.0 to 111.3 at ff_cold, which shows that the probe sees the booster loop.
    * - DR3
      - Four inputs lit at 60 uA each need 1.1 V of output swing, so a sweep over four lit inputs clips.
      - risks linearity
@@ -41,12 +41,12 @@ The plan was reviewed before any circuit was designed, and read a second time la
      - M3's output resistance and the low resistor corner take zt to 69.2 dBOhm at ss_cold and ff_cold.
      - blocks zt
      - The gain budget counts the loading. The replica holds node x, so R1 sets the gain without moving the operating point.
-     - AC bench at every corner, with gm and gds of M3 printed.
+     - AC bench at every corner. gm and gds of M3 are printed by the ac_devices bench through ``make probes``.
    * - DR7
      - With the reference current from the constant-gm cell, sum followed its drift: 0.94 V at ss_cold, where a 60 uA pulse takes the balun tail into triode, and 1.3 V hot, where M3 sits at its saturation edge.
      - blocks linearity
      - The replica loop holds half the replica sum at 5/14 of vdd, so sum sits near 0.71 vdd at every corner. The balun pair is nfet_01v8_lvt with a 160 um tail. vkeep hangs from the same divider.
-     - Linearity bench prints v(sum), the balun tail margin and each M3 margin at the 60 uA peak, at every corner.
+     - Linearity bench prints v(sum) and the balun tail margin at the 60 uA peak at every corner, and the linearity_devices bench through ``make probes`` each M3 margin. The row sum_level holds the rest level of sum at every corner.
    * - DR8
      - ngspice's operating point lands in the zero-current state of the reference just as a stuck ramp does, so a start-up ratio reads 1.0 either way.
      - blocks startup

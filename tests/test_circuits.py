@@ -66,3 +66,23 @@ def test_configuration_lists_every_block():
     assert cells == {"core", "clamp", "comb2", "lpf", "balun", "bias"}
     for cell in cells:
         assert (ROOT / "circuits" / f"{cell}.sp").is_file()
+
+
+def test_block_may_include_a_project_block():
+    text = (CASES / "netlist_include_block.sp").read_text()
+    own = {"netlist_include_block", "netlist_good"}
+    assert netlist_check.problems(text, "netlist_include_block.sp", own) == []
+
+
+def test_foreign_include_is_caught():
+    text = (CASES / "netlist_include_foreign.sp").read_text()
+    own = {"netlist_include_foreign", "netlist_good"}
+    found = netlist_check.problems(text, "netlist_include_foreign.sp", own)
+    assert len(found) == 1
+    assert "netlist_include_foreign.sp:2: .include opamp_model.sp includes no block of this project" in found[0]
+
+
+def test_command_line_takes_included_blocks():
+    good = str(CASES / "netlist_good.sp")
+    assert netlist_check.main([str(CASES / "netlist_include_block.sp"), good]) == 0
+    assert netlist_check.main([str(CASES / "netlist_include_foreign.sp"), good]) == 1

@@ -1,0 +1,41 @@
+* operating point of the devices inside the core, on its schematic
+.include ../circuits/tica.sp
+.include photodiode.sp
+.include comparator_load.sp
+
+vdd vdd 0 {vdd}
+vcat cat 0 3
+xpd1 in1 j1 cat photodiode
+xpd2 in2 j2 cat photodiode
+xpd3 in3 j3 cat photodiode
+xpd4 in4 j4 cat photodiode
+xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xload outp outn vdd 0 comparator_load
+
+.control
+op
+
+* a transient fallback of a failed operating point leaves ref behind sum, so no figure is printed then
+let settle = abs(v(xdut.ref) - v(xdut.sum))
+if settle > 1e-3
+  echo "operating point not settled: ref is $&settle V from sum"
+  quit 1
+end
+
+* sink headroom of input 1
+let sink_vds = v(xdut.xcore.xrgc1.sink) - v(xdut.xcore.xrgc1.deg)
+print sink_vds
+
+* branch currents of input 1 and pair a in uA
+let sink_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let booster_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
+let booster_source_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let m3_ua = 1e6 * abs(@m.xdut.xcore.xcomb1a.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
+print sink_ua booster_ua booster_source_ua m3_ua
+
+* transconductances in mS
+let gm1_ms = 1e3 * @m.xdut.xcore.xrgc1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm2_ms = 1e3 * @m.xdut.xcore.xrgc1.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+print gm1_ms gm2_ms
+.endc
+.end

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from crossings import LOGS, read_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/tica.toml"
+VARIANTS = Path("build/variants")
+JOBS = 3
+
+
+def copy_project(target):
+    """The work tree as it stands, without build outputs and history."""
+    if target.exists():
+        shutil.rmtree(target)
+    shutil.copytree(ROOT, target, ignore=lambda folder, names: [n for n in names if Path(folder) == ROOT and n in ("build", ".git", ".pytest_cache")])
+
+
+def simulate(tree, bench, corners, out):
+    """{corner: [(name, value)]} of one bench, or None for a corner whose run crashed or printed nothing."""
+    # the schematic is used in both trees, because the copy has no layout and a patch of the core would miss an extracted one
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--schematic", "--samples", "0", "-j", str(JOBS), "--out", str(out)]
+    done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
+    if done.returncode != 0:
+        print(done.stdout + done.stderr, file=sys.stderr)
+    figures = {}
+    for corner in corners:
+        folder = tree / out / "spec" / bench / corner
+        found = []
+        for log in LOGS:
+            if (folder / log).is_file():
+                found += read_figures((folder / log).read_text(errors="replace"))
+        figures[corner] = found if done.returncode == 0 and found else None
+    return figures
+
+
+def values(figures, names):
+    """(name, index, value) of every named figure, in the order printed."""
+    return [(name, index, value) for name in names for index, value in enumerate(v for n, v in figures if n == name)]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="A bench on a patched copy of the project against the clean project.")
+    parser.add_argument("patch", help="patch for patch -p1")
+    parser.add_argument("bench")
+    parser.add_argument("figures", help="figures to compare, with commas between them")
+    parser.add_argument("--corners", default="tt")
+    args = parser.parse_args(argv)
+
+    patch = (ROOT / args.patch).resolve()
+    name = patch.stem
+    corners = args.corners.split(",")
+    names = args.figures.split(",")
+    copy = ROOT / VARIANTS / name
+    copy_project(copy)
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    if applied.returncode != 0:
+        print(f"error: {args.patch} does not apply to the work tree\n{applied.stdout}{applied.stderr}", file=sys.stderr)
+        return 1
+
+    clean = simulate(ROOT, args.bench, corners, VARIANTS / f"{name}.clean")
+    variant = simulate(copy, args.bench, corners, Path("build/signoff/variant"))
+
+    failed = False
+    print(f"{args.bench} at {', '.join(corners)}, clean against {name}")
+    print(f"{'corner':<10} {'figure':<18} {'clean':>10} {'variant':>10} {'change':>10}")
+    for corner in corners:
+        if clean[corner] is None or variant[corner] is None:
+            which = "clean" if clean[corner] is None else name
+            print(f"error: the {which} run at {corner} crashed or printed nothing", file=sys.stderr)
+            failed = True
+            continue
+        before = values(clean[corner], names)
+        after = values(variant[corner], names)
+        if not before or [key[:2] for key in before] != [key[:2] for key in after]:
+            print(f"error: {corner} does not print the same {', '.join(names)} in both runs", file=sys.stderr)
+            failed = True
+            continue
+        for (figure, index, old), (_, _, new) in zip(before, after):
+            label = f"{figure}[{index + 1}]" if sum(f == figure for f, _, _ in before) > 1 else figure
+            share = f" ({100 * (new - old) / abs(old):+.1f} %)" if old else ""
+            print(f"{corner:<10} {label:<18} {old:>10.4g} {new:>10.4g} {new - old:>+10.3g}{share}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

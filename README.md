@@ -14,7 +14,11 @@ A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the pho
  bias: constant-gm reference with start-up, replica loop for the sinks, filtered bias lines
 ```
 
-The four RGC buffers and the two first combiners form the core (`circuits/core.sp`), which is to be drawn as one common-centroid block. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
+The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The clamps, the second combiner, the low-pass, the balun and the bias block stay schematic. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
+
+![The drawn core](doc/core.png)
+
+The core measures 85.9 by 74.7 um (6412 um2, `signoff run signoff/core.toml` of 2026-12-20). `doc/layout.rst` describes its floorplan.
 
 ## Ports
 
@@ -29,31 +33,37 @@ The linear range is 10 to 60 uA of total photocurrent, on one input or shared by
 
 ## Results
 
-Worst value over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low) and ff_cold (1.98 V, -40 C, low), from `signoff run signoff/tica.toml` (signoff 1.6c) of 2026-12-20 on the schematic netlists. The core is not drawn yet, so no figure comes from an extracted layout.
+Worst value at each corner, from `signoff run signoff/tica.toml` (signoff 1.6c) of 2026-12-20. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Transimpedance of each input at 10 MHz | at least 70 dBOhm | 72.15 dBOhm | ss_cold | met, schematic |
-| Bandwidth of each input at -3 dB | at least 140 MHz | 165.7 MHz | ss_hot | met, schematic |
-| Differential output offset, 3 sigma of 30 samples | within 15 mV | -11.93 mV | tt | met, schematic |
-| Input-referred noise, 1 MHz to 1 GHz | at most 0.4 uA | 0.320 uA | ss_cold | met, schematic |
-| Pulse peak from its best-fit line, 10 to 60 uA | at most 5 % | 2.41 % | tt | met, schematic |
-| Output error 30 ns after the peak of a 2 mA pulse | at most 5 mV | 1.41 mV | ff_cold | met, schematic |
-| Power | at most 15 mW | 7.99 mW | tt | met, schematic |
-| Combining, 4 x 5 uA over 1 x 20 uA, at tt | 95 to 105 % | 101.0 % | tt | met, schematic |
-| Combining, every corner | 95 to 105 % | 101.2 % | ss_hot | met, schematic |
-| Phase margin of every loop | at least 45 deg | 86.2 deg | ff_cold | met, schematic |
-| Reference current after a supply ramp over its operating point | 0.95 to 1.05 | 1.000 | every corner | met, schematic |
-| Model pulse peak against the transistors | at most 1 dB | not measured | | pending, the model is not built yet |
-| Noise, stretch | at most 0.25 uA | 0.320 uA | ss_cold | missed, stretch |
-| Transimpedance spread, stretch, 3 sigma of 30 samples | at most 0.6 dB | 0.711 dB | tt | missed, stretch |
-| Peak return ratio of the reference loop (project row) | at most -3 dB | -4.37 dB | ss_cold | met, schematic |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 73.89 | 74.77 | 72.42 | 72.96 | 71.36 | met |
+| Bandwidth of each input at -3 dB (MHz) | at least 140 | 183.4 | 151.4 | 207.4 | 220.0 | 192.7 | met |
+| Differential output offset, 3 sigma of 30 samples (mV) | within 15 | 9.02 | | | | | met |
+| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.293 | 0.285 | 0.310 | 0.293 | 0.343 | met |
+| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.29 | 3.12 | 2.30 | 1.59 | 1.10 | met |
+| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 1.39 | 0.98 | 1.56 | 1.87 | 0.97 | met |
+| Power (mW) | at most 15 | 8.13 | | | | | met |
+| Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 101.0 | 101.3 | 100.9 | 100.7 | 100.9 | met |
+| Phase margin of every loop (deg) | at least 45 | 86.5 | 87.6 | 86.2 | 85.2 | 88.7 | met |
+| Reference current after a supply ramp over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
+| Model pulse peak against the transistors (dB) | at most 1 | | | | | | pending, the model is not built yet |
+| Noise, stretch (uA) | at most 0.25 | 0.293 | 0.285 | 0.310 | 0.293 | 0.343 | missed, stretch |
+| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.372 | | | | | met, stretch |
+| Peak return ratio of the reference loop (dB), project row | at most -3 | -4.53 | -4.59 | -4.37 | -4.59 | -4.01 | met |
+| Rest current of each clamp (uA), project row | at most 5 | 0.0009 | 0.037 | 0.0000 | 0.0000 | 0.638 | met |
+| Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0002 | 0.008 | 0.0000 | 0.0000 | 0.090 | met |
+| Rest level of sum against 5/7 of vdd (%), project row | within 2 | -0.11 | -0.56 | -1.30 | +0.32 | +0.80 | met |
+| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 71.4 | 63.7 | 72.9 | 72.2 | 50.3 | met |
+| Drop of x below vdd against the replica's (%), project row | within 1 | -0.001 | -0.11 | -0.07 | +0.10 | -0.28 | met |
 
-The verdict of that run is SIGNOFF OPEN. `signoff/pending` lists every open item: the model row, the two stretch rows, and the parts not built yet (the drawn core and its configuration, the model, the datasheet and the three planted faults).
+The combining row at tt alone (function_tt) gives the same 101.0 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 269 MHz from each input to its pair's output current at ss_hot, against its own limit of 200 MHz, and its layout fault is caught by LVS.
+
+The verdict of the tica run is SIGNOFF OPEN and that of the core run SIGNOFF PASS. `signoff/pending` lists every open item: the model row, the noise stretch row, and the parts not built yet (the model, the datasheet and the two circuit faults). The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this design flow, together with ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A) and Python 3 with NumPy and pytest. `.ci/run` installs the Python packages into `build/venv` and fails if a tool is missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that fails is on the pending list.
+The project needs `signoff`, the sign-off command of this design flow, together with ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A) and Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs the Python packages into `build/venv`, draws the core with `make gds` and fails if a tool is missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Use
 
@@ -61,6 +71,7 @@ On a fresh machine with the tools above, from the project's root:
 
 ```
 make tt      # every bench of the whole circuit at tt, printing its figures
+make gds     # draws the core into build/gds/core.gds
 make test    # the test command: pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -68,19 +79,41 @@ make test    # the test command: pytest, then signoff run on every configuration
 
 | Bench | Figures |
 |---|---|
-| op | rest levels, headroom, branch currents and gm of M1 and M2 |
-| ac | zt_db and bw_mhz of each input, zt_spread_db, gm and gds of M3, booster gain and input impedance of input 1 |
-| noise | in_ua of each input, integrated contributions by block, a lone res_high_po against 4kT/R |
+| op | rest levels of the top-level nets and of x in both pairs, headroom of the booster source and M1, branch currents outside the core |
+| ac | zt_db and bw_mhz of each input, zt_spread_db, booster gain and input impedance of input 1 |
+| noise | in_ua of each input, integrated contributions by block (post script `benches/noise.py`), a lone res_high_po against 4kT/R |
 | offset | vos_mv from a transient |
-| linearity | dev_pct for input 1 alone and for four inputs sharing, v(sum), balun tail and M3 margins and clamp current at the 60 uA peak (post script `benches/linearity.py`) |
+| linearity | dev_pct for input 1 alone and for four inputs sharing, v(sum) and balun tail margin at the 60 uA peak, clamp current at rest and clamp_share_pct, the clamp's added current over 60 uA (post script `benches/linearity.py`) |
 | overload | err_mv, nsink and sum excursions |
 | power | p_mw from a transient |
 | func | signed peaks and combine_pct |
 | stability | pm_deg of the four booster loops and the replica loop, peak return ratio of the reference loop (post script `benches/stability.py`) |
 | startup | ratio, reference current and nsink after a supply ramp |
 
+Once the core is drawn, every bench above simulates its extracted netlist, in which the devices are renumbered. The benches therefore probe only the core's ports and the nets xa and xb, which are labelled in its top cell. The probes of devices inside the core are kept in the benches below, which are listed in `signoff/tica.toml` but feed no row. `signoff run` skips such benches, and `make probes CORNER=tt` runs them on the core's schematic.
+
+| Bench | Figures |
+|---|---|
+| op_devices | sink headroom of input 1, currents of M1, M2, the booster source and M3, gm of M1 and M2 |
+| ac_devices | gm and gds of M3 in both pairs |
+| noise_devices | the noise bench with the core's contribution split into M1, booster, sink, R1, M3 and RS |
+| linearity_devices | M3 margins of both pairs at the output peak of a 60 uA pulse on input 1 |
+
+`benches/core_bw.sp` is the bench of the core alone. It drives the core through the photodiodes with the clamps and the bias block as in `circuits/tica.sp`, loads ia and ib with the second combiner, and prints bw_mhz of each input from the pair's output current.
+
+The following targets are not part of `make test`.
+
+| Target | Result |
+|---|---|
+| `make probes CORNER=tt` | the device benches at one corner |
+| `make crossings` | the short benches at the 24 crossings of `benches/crossings.toml` (ss and ff at both ends of temperature and supply, sf and fs at both ends of temperature at 1.62 V, each with RC low and high), six runs at once, with every figure in `build/crossings/table.md` and each miss of a row that binds at every corner marked. `CROSSINGS=name,name` runs some corners only. It fails if a run crashes or prints nothing. |
+| `make noise-nsink-short` | in_ua at tt, ss_hot and ff_cold with the nsink filter resistor of the bias block shorted, against the clean project |
+| `make stability-weak-load` | pm_deg of the four booster loops at tt, ss_hot and ff_cold with the booster load diodes at half width, against the clean project |
+
+The last two apply a patch from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout.
+
 `tools/netlist_check.py`, run by pytest, holds every block in `circuits/` to kit devices only: no ideal source, controlled source, switch or resistor, every MOS with its junction areas, and every plain capacitor marked as a wire-load estimate. The same tests check that the corners reach both ends of the supply and temperature ranges, because kind models in signoff does not check either.
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings with the test or run that covers each. `doc/notes/` keeps one short note for each design failure met so far, with its cause and fix.
+`doc/design_review.rst` holds the review findings with the test or run that covers each. `doc/notes/` keeps one short note for each design failure met so far, with its cause and fix. `doc/layout.rst` describes the drawn core, `doc/crossings.rst` records the crossing runs and `doc/mismatch.rst` the attempts on the transimpedance spread.
