@@ -21,7 +21,8 @@ xload outp outn vdd 0 comparator_load
 .option reltol=1e-4
 
 .control
-save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(xdut.nsink)
+save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(xdut.nsink) v(in1)
+save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id]
 tran 10p 150n
 
 * operating point
@@ -38,6 +39,7 @@ let diff = v(outp) - v(outn)
 meas tran base avg diff from=18n to=20n
 meas tran nsink_base avg v(xdut.nsink) from=18n to=20n
 meas tran sum_base avg v(xdut.sum) from=18n to=20n
+meas tran in_base avg v(in1) from=18n to=20n
 
 * response to the pulse
 * the output must rise by 1 mV or more, to keep a dead output from passing the recovery test
@@ -68,6 +70,13 @@ meas tran sum_worst max sum_shift from=0 to=150n
 let nsink_excursion_mv = 1000 * nsink_worst
 let sum_excursion_mv = 1000 * sum_worst
 
-print err_mv err_20ns_mv err_40ns_mv err_60ns_mv peak_mv nsink_excursion_mv sum_excursion_mv
+* the input's rise and the clamp that stops it
+let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
+meas tran in_top max v(in1) from=20n to=150n
+meas tran clamp_top max clamp_current from=20n to=150n
+let in_rise_mv = 1000 * (in_top - in_base)
+let clamp_peak_ma = 1000 * clamp_top
+
+print err_mv err_20ns_mv err_40ns_mv err_60ns_mv peak_mv nsink_excursion_mv sum_excursion_mv in_rise_mv clamp_peak_ma
 .endc
 .end
