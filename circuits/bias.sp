@@ -29,7 +29,7 @@ xmcs cmir loopb cdeg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 xrcs cdeg vss vss sky130_fd_pr__res_high_po w=1 l=12.8 ; degeneration at 1/10, 4.4 kohm
 xmcm cmir cmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; a tenth of the sink current, 25 uA at tt
 xmcp ncd cmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcd ncd ncd cfoot vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 ; sink copy at a sixth of its w/l: its vgs of vth + 2.4 vov leaves each sink 1.7 vov less the cascode's body effect
+xmcd ncd ncd cfoot vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; sink copy at 1/5.3 of its w/l: its vgs of vth + 2.3 vov splits the room between sink and cascode at the ff hot and sf corners
 xrc cfoot vss vss sky130_fd_pr__res_high_po w=1 l=12.8 ; degeneration at 1/10
 
 * supply divider, 14 units of 10 kohm

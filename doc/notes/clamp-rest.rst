@@ -9,4 +9,4 @@ Fix
 ---
 The clamp copy's source now sits one follower vsg above the replica input. The follower is a pfet_01v8 with its gate on the replica input and its own n-well, run at the copy's current density, so a clamp at rest sits near zero vsg at every corner and turns on once its input rises by about one threshold. The follower's gate draws no current from the replica. A clamp at a quarter of the size sits on the replica input, so whatever the clamps take at rest is seen by the replica loop as well.
 
-The levels bench of 2026-12-20 (`signoff sim signoff/tica.toml levels`, five corners, schematic) gives at most 0.66 uA at rest (ff_hot), a sum level within -0.44 and +0.22 % of 5/7 of vdd, and x within 0.53 % of the replica's. The rows clamp_rest, clamp_share, sum_level and x_level hold these at every corner. The price is a higher clamp level. During the 2 mA pulse the input now rises by 0.68 V (ff_hot) to 0.94 V (ss_cold) before the clamps take 1.6 to 1.8 mA, against about 0.4 V in the plan, which brings the input to within 30 mV of a 1.62 V supply at ss_cold. The sink still returns the input in time, and the overload bench gives at most 1.9 mV at 30 ns after the peak at every corner (schematic runs of 2026-12-20, which print in_rise_mv and clamp_peak_ma).
+The signoff run of 2026-12-20 on the drawn core gives at most 0.64 uA at rest (ff_hot), a clamp share of at most 0.09 % of a 60 uA pulse, a sum level within -1.30 and +0.79 % of 5/7 of vdd, and x within 0.28 % of the replica's, at the five corners. The rows clamp_rest, clamp_share, sum_level and x_level hold these at every corner. The price is a higher clamp level. During the 2 mA pulse the input now rises by 0.68 V (ff_hot) to 0.94 V (ss_cold) before the clamps take 1.6 to 1.8 mA, against about 0.4 V in the plan, which brings the input to within 30 mV of a 1.62 V supply at ss_cold. The sink still returns the input in time, and the overload bench gives at most 1.9 mV at 30 ns after the peak at every corner (schematic runs of 2026-12-20, which print in_rise_mv and clamp_peak_ma).

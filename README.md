@@ -40,21 +40,21 @@ Worst value at each corner, from `signoff run signoff/tica.toml` (signoff 1.6c) 
 | Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 73.89 | 74.77 | 72.42 | 72.96 | 71.36 | met |
 | Bandwidth of each input at -3 dB (MHz) | at least 140 | 183.4 | 151.4 | 207.4 | 220.0 | 192.7 | met |
 | Differential output offset, 3 sigma of 30 samples (mV) | within 15 | 9.02 | | | | | met |
-| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.293 | 0.285 | 0.310 | 0.293 | 0.343 | met |
+| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.293 | 0.284 | 0.309 | 0.292 | 0.342 | met |
 | Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.29 | 3.12 | 2.30 | 1.59 | 1.10 | met |
-| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 1.39 | 0.98 | 1.56 | 1.87 | 0.97 | met |
+| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 1.39 | 0.98 | 1.55 | 1.87 | 0.97 | met |
 | Power (mW) | at most 15 | 8.13 | | | | | met |
 | Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 101.0 | 101.3 | 100.9 | 100.7 | 100.9 | met |
-| Phase margin of every loop (deg) | at least 45 | 86.5 | 87.6 | 86.2 | 85.2 | 88.7 | met |
+| Phase margin of every loop (deg) | at least 45 | 86.5 | 87.6 | 86.2 | 85.3 | 88.7 | met |
 | Reference current after a supply ramp over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
 | Model pulse peak against the transistors (dB) | at most 1 | | | | | | pending, the model is not built yet |
-| Noise, stretch (uA) | at most 0.25 | 0.293 | 0.285 | 0.310 | 0.293 | 0.343 | missed, stretch |
-| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.372 | | | | | met, stretch |
+| Noise, stretch (uA) | at most 0.25 | 0.293 | 0.284 | 0.309 | 0.292 | 0.342 | missed, stretch |
+| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.371 | | | | | met, stretch |
 | Peak return ratio of the reference loop (dB), project row | at most -3 | -4.53 | -4.59 | -4.37 | -4.59 | -4.01 | met |
 | Rest current of each clamp (uA), project row | at most 5 | 0.0009 | 0.037 | 0.0000 | 0.0000 | 0.638 | met |
 | Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0002 | 0.008 | 0.0000 | 0.0000 | 0.090 | met |
-| Rest level of sum against 5/7 of vdd (%), project row | within 2 | -0.11 | -0.56 | -1.30 | +0.32 | +0.80 | met |
-| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 71.4 | 63.7 | 72.9 | 72.2 | 50.3 | met |
+| Rest level of sum against 5/7 of vdd (%), project row | within 2 | -0.11 | -0.57 | -1.30 | +0.32 | +0.79 | met |
+| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 59.0 | 50.9 | 60.9 | 60.7 | 39.9 | met |
 | Drop of x below vdd against the replica's (%), project row | within 1 | -0.001 | -0.11 | -0.07 | +0.10 | -0.28 | met |
 
 The combining row at tt alone (function_tt) gives the same 101.0 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 269 MHz from each input to its pair's output current at ss_hot, against its own limit of 200 MHz, and its layout fault is caught by LVS.
