@@ -18,5 +18,4 @@ xd2 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=5.22 as=5.22
 xmc in ncas sink vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=13 as=13 pd=92.6 ps=92.6 ; keeps the input swing off nsink
 xms sink nsink deg vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=13 as=13 pd=92.6 ps=92.6 ; long for matching, 0.15 V saturation edge
 xrd deg vss vss sky130_fd_pr__res_high_po w=4 l=4.1 ; 440 ohm, 0.11 V: the degeneration sets the sink noise
-
 .ends rgc

@@ -57,7 +57,7 @@ Worst value at each corner, from `signoff run signoff/tica.toml` (signoff 1.6c) 
 | Sink and cascode over their saturation voltage (mV), project row | at least 25 | 59.0 | 50.9 | 60.9 | 60.7 | 39.9 | met |
 | Drop of x below vdd against the replica's (%), project row | within 1 | -0.001 | -0.11 | -0.07 | +0.10 | -0.28 | met |
 
-The combining row at tt alone (function_tt) gives the same 101.0 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 269 MHz from each input to its pair's output current at ss_hot, against its own limit of 200 MHz, and its layout fault is caught by LVS.
+The combining row at tt alone (function_tt) gives the same 101.0 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 269 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
 The verdict of the tica run is SIGNOFF OPEN and that of the core run SIGNOFF PASS. `signoff/pending` lists every open item: the model row, the noise stretch row, and the parts not built yet (the model, the datasheet and the two circuit faults). The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
 
@@ -80,11 +80,12 @@ make test    # the test command: pytest, then signoff run on every configuration
 | Bench | Figures |
 |---|---|
 | op | rest levels of the top-level nets and of x in both pairs, headroom of the booster source and M1, branch currents outside the core |
+| levels | clamp_rest_ua of each clamp, sum_err_pct of sum against 5/7 of vdd, x_err_pct of each pair against the replica, sink_margin_mv of the replica's sink and cascode |
 | ac | zt_db and bw_mhz of each input, zt_spread_db, booster gain and input impedance of input 1 |
 | noise | in_ua of each input, integrated contributions by block (post script `benches/noise.py`), a lone res_high_po against 4kT/R |
 | offset | vos_mv from a transient |
 | linearity | dev_pct for input 1 alone and for four inputs sharing, v(sum) and balun tail margin at the 60 uA peak, clamp current at rest and clamp_share_pct, the clamp's added current over 60 uA (post script `benches/linearity.py`) |
-| overload | err_mv, nsink and sum excursions |
+| overload | err_mv, nsink and sum excursions, the input's rise and the clamp's peak current |
 | power | p_mw from a transient |
 | func | signed peaks and combine_pct |
 | stability | pm_deg of the four booster loops and the replica loop, peak return ratio of the reference loop (post script `benches/stability.py`) |
