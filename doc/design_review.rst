@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, and read a second time la
      - Clamps at rest at ff, 1.62 V, 105 C with low resistors. The clamp's margin was vgs1 less the clamp copy's resistor drop, and both moved the wrong way, so each clamp took 45 uA at rest. The replica had no clamp, so x fell and both M3 went into triode (zt 61.9 dBOhm, linearity 16.3 %).
      - blocks zt, linearity and noise
      - The clamp copy's source sits one follower vsg above the replica input, with the follower a pfet_01v8 like the clamps, so a clamp at rest sits near zero vsg. A clamp at a quarter of the size sits on the replica input. ff_hot is a locked corner.
-     - Rows clamp_rest (levels bench) and clamp_share (linearity bench) at every corner. The overload bench at every corner.
+     - Rows clamp_rest (levels bench) and clamp_share (linearity bench) at every corner. The overload bench at every corner, which prints the input's rise and the clamp's peak current (0.94 V and 1.56 mA at ss_cold, schematic, 2026-12-20).
    * - DR15
      - The replica loop at sf, 1.62 V, -40 C. The cascode copy's current did not follow the sink current, the sink fell into triode and the loop's gain stayed below 0 dB (sum 1.064 V against 1.157 V).
      - blocks the bias
