@@ -27,11 +27,11 @@ let sink_vds = v(xdut.xcore.xrgc1.sink) - v(xdut.xcore.xrgc1.deg)
 print sink_vds
 
 * branch currents of input 1 and pair a in uA
-let sink_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let m1_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
 let booster_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
 let booster_source_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
 let m3_ua = 1e6 * abs(@m.xdut.xcore.xcomb1a.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
-print sink_ua booster_ua booster_source_ua m3_ua
+print m1_ua booster_ua booster_source_ua m3_ua
 
 * transconductances in mS
 let gm1_ms = 1e3 * @m.xdut.xcore.xrgc1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]

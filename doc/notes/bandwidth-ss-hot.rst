@@ -14,4 +14,4 @@ The gain was moved out of the two slow nodes, since the transimpedance had more 
 - The booster load copy halved to 32 um, which raises the booster gain to 3.7 at tt, and lowers the input impedance to 57 ohm at tt and 86 ohm at ss_hot.
 - The balun loads raised to 1.9 kohm.
 
-The signoff run of 2026-12-20 gives 166 MHz at ss_hot and at least 72.2 dBOhm at every corner. Its ac bench also prints the booster gain and input impedance of input 1.
+The signoff run of 2026-12-20 gives 166 MHz at ss_hot and at least 72.2 dBOhm at every corner. Its ac bench also prints the booster gain and input impedance of input 1. With the core drawn, the signoff run of 2026-12-20 on its extracted netlist gives 151.4 MHz at ss_hot against 166 MHz on the schematic. The difference is the wiring of the core (1144 fF in all, 55 fF on each x).

@@ -7,4 +7,4 @@ With the booster output at vgs2 + vgs1 and a pfet source above it, the supply mu
 
 Fix
 ---
-M1 sits in its own p-well inside a deep n-well, with its body tied to its source (the input). The p-well to deep n-well junction is carried as a 40 fF estimate on the input. M1 and M2 are 64 um wide lvt devices in weak inversion. The op bench (`signoff sim signoff/tica.toml op --corner ss_cold`, 2026-12-20) gives the booster output at 1.41 V at ss_cold, which leaves 0.21 V across the pfet source.
+M1 sits in its own p-well inside a deep n-well, with its body tied to its source (the input). The first cut carried the p-well to deep n-well junction as a 40 fF estimate on the input. The drawn core has the deep n-well, and Magic extracts the junction, so the estimate is gone from rgc.sp. M1 and M2 are 64 um wide lvt devices in weak inversion. The op bench (`signoff sim signoff/tica.toml op --corner ss_cold`, 2026-12-20) gives the booster output at 1.41 V at ss_cold, which leaves 0.21 V across the pfet source.
