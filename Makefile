@@ -53,3 +53,19 @@ gds:
 
 core-png: gds
 	$(KLAYOUT) -zz -rd gds=build/gds/core.gds -rd png=doc/core.png -rd width=900 -r layout/png.py
+
+# waveform plots of the datasheet, drawn into doc/ from the last signoff run of the whole circuit
+RUN_NAME ?= last signoff run of signoff/tica.toml
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet.py --run build/signoff/tica --run-name "$(RUN_NAME)"
+
+# the channel model at one corner, fitted by the command bench that signoff runs
+.PHONY: model walk
+model:
+	$(SIGNOFF) sim signoff/tica.toml model --corner $(CORNER) --out build/model/run-$(CORNER)
+	cp build/model/run-$(CORNER)/spec/model/$(CORNER)/params.json build/model/$(CORNER).json
+
+# walk error of every corner, from the model and the clamp threshold of the last signoff run
+walk:
+	$(PYTHON) tools/walk.py --run build/signoff/tica --run-name "$(RUN_NAME)"

@@ -41,6 +41,7 @@ else
 
     * the response is a band-pass from about 20 kHz, so 10 MHz is the reference
     let zdb = db(v(outp) - v(outn))
+    wrdata zt_input{$input}.txt zdb
     let phase = 180 / pi * cph(v(outp) - v(outn))
     let zt10 = -1e3
     let phase10 = -1e3

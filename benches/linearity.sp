@@ -50,6 +50,7 @@ foreach ua 10 20 30 40 50 60
   meas tran top max diff from=20n to=80n
   meas tran bottom min diff from=20n to=80n
   echo "single $ua $&base $&top $&bottom" >> linearity_peaks.txt
+  wrdata pulse_{$ua}ua.txt diff
 end
 
 * balun headroom at the output peak of the 60 uA run

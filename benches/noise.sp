@@ -56,6 +56,11 @@ else
       echo "in_ua = $&in_ua"
       if $input = 1
         set firstplot = $curplot
+
+        * the spectra are in the plot before the totals, and inoise_spectrum there is onoise_spectrum over the transimpedance
+        setplot previous
+        wrdata noise_density_input1.txt inoise_spectrum
+        setplot $firstplot
       end
     end
     alter ipd{$input} acmag=0

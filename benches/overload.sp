@@ -78,5 +78,8 @@ let in_rise_mv = 1000 * (in_top - in_base)
 let clamp_peak_ma = 1000 * clamp_top
 
 print err_mv err_20ns_mv err_40ns_mv err_60ns_mv peak_mv nsink_excursion_mv sum_excursion_mv in_rise_mv clamp_peak_ma
+
+* differential output
+wrdata overload.txt diff
 .endc
 .end
