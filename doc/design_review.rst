@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and read a second time later. A third reading took the landed first cut, the crossings and the plan of the drawn core (DR14 to DR19). The reviewers worked concrete cases through it by hand and ran no circuit. The figures of the first cut in DR14 and DR15 come from its crossing runs. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, and read a second time later. A third reading took the landed first cut, the crossings and the plan of the drawn core (DR14 to DR19). The reviewers worked concrete cases through it by hand and ran no circuit. The figures of the first cut in DR14 and DR15 come from its crossing runs. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was designed, and read a second time la
      - A planted clamp fault with its gate on nsink turns the clamp further off and moves no figure.
      - blocks faults
      - The circuit faults are a start-up device left out and vkeep from the wrong tap.
-     - Not built yet: the planted faults (``fault-startup``, ``fault-keeper``).
+     - ``[[fault]]`` entries of ``signoff/tica.toml``, caught in the release run of 2026-12-20 by spec:startup (ratio 2.5e-8 at ss_cold) and spec:model (1.29 dB at ff_cold against 0.21 dB clean). ``doc/faults.rst`` records the trials.
    * - DR5
      - A planted layout fault that swaps identical R1 segments leaves the netlist unchanged.
      - blocks faults
      - One gate finger of M3a contacted to x of the other pair.
-     - Not built yet: the drawn core and its fault (``core-layout``, ``fault-layout``).
+     - ``[[fault]]`` of ``signoff/core.toml`` (``tests/faults/m3_gate_finger.patch``), caught by lvs in the signoff run of 2026-12-20.
    * - DR6
      - M3's output resistance and the low resistor corner take zt to 69.2 dBOhm at ss_cold and ff_cold.
      - blocks zt
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, and read a second time la
      - The model is checked only up to 60 uA but is used up to the clamp level, where the keeper and the balun limit the output.
      - risks model
      - The model must carry an output limit fitted from block simulations, and its error must be taken at amplitudes between 60 uA and the clamp level too.
-     - Not built yet: the model bench (``model``).
+     - Command bench ``model`` at every corner: the output limit and its knee are fitted from a static sweep of each input through the signal path, and the model is held to the transistors at 10, 30, 60, 120 and 250 uA (at most 0.47 dB, release run of 2026-12-20). Row ``clamp_threshold`` keeps the clamp level above 250 uA (423 uA or more).
    * - DR13
      - The stability bench probed only the boosters and the replica loop, while the bias block also holds the reference's own loop.
      - risks stability

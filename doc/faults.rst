@@ -1,0 +1,50 @@
+Planted faults
+==============
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project. Its first lines
+say that it is a deliberate test bug. Each was tried once in a copy before it was listed as a ``[[fault]]``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Configuration
+     - Caught by
+   * - Start-up devices (xsp, xsn, xsi) left out of the reference
+     - ``startup_device_removed.patch``
+     - ``signoff/tica.toml``
+     - spec:startup
+   * - Keeper copy hung from divider tap d9 in place of d7, so the keeper engages about 0.13 V under the rest
+       level of sum
+     - ``keeper_wrong_tap.patch``
+     - ``signoff/tica.toml``
+     - spec:model
+   * - One gate finger of M3a contacted to xb
+     - ``m3_gate_finger.patch``
+     - ``signoff/core.toml``
+     - lvs
+
+Trials
+------
+
+Both circuit faults were tried on 2026-12-20 in a copy of the work tree, with ``signoff sim`` on the schematics
+at the five corners.
+
+- Without the start-up devices, the reference current after the supply ramp was 7.6e-6 of its operating point
+  at tt, 2.5e-8 at ss_cold and 1.5e-7 at ff_cold. At ss_hot and ff_hot leakage started the reference and the
+  ratio was 1.000, so the fault is caught at three corners.
+- With the keeper on d9, the model error was 1.17 dB at tt and 1.46 dB at ff_cold, and 0.18 to 0.84 dB at the
+  other corners. In the clean schematic run it was 0.17 to 0.42 dB. Both runs took the static curve from one dc
+  sweep. The fit now takes it from separate operating points (``model/decks/chain.sp``), because a dc sweep of
+  the extracted core falls back to gmin stepping at every point.
+
+Release run
+-----------
+
+In ``signoff run signoff/tica.toml --release`` of 2026-12-20 (extracted core), the start-up fault gave a ratio of
+2.5e-8 at ss_cold and missed the row at three corners. The keeper fault gave a model error of 1.29 dB at ff_cold
+and 1.14 dB at tt, and 0.20 to 0.90 dB at the other three, against 0.19 to 0.47 dB in the clean run. Its worst
+gap is at 250 uA, where the transistors' peak at ff_cold fell from 707 to 612 mV while the model gave 710 mV.
+The keeper is a weak follower, so even from d9 it only softens the peaks above 120 uA and the margin over the
+1 dB limit is small (0.14 dB at tt, 0.29 dB at ff_cold).

@@ -14,6 +14,8 @@ A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the pho
  bias: constant-gm reference with start-up, replica loop for the sinks, filtered bias lines
 ```
 
+`doc/datasheet.rst` is the datasheet: ports, operating conditions, every characteristic with its source and run, the clamp threshold, the channel model, the walk error and the main curves.
+
 The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The clamps, the second combiner, the low-pass, the balun and the bias block stay schematic. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
 
 ![The drawn core](doc/core.png)
@@ -33,7 +35,7 @@ The linear range is 10 to 60 uA of total photocurrent, on one input or shared by
 
 ## Results
 
-Worst value at each corner, from `signoff run signoff/tica.toml` (signoff 1.6c) of 2026-12-20. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
+Worst value at each corner, from `signoff run signoff/tica.toml --release` (signoff 1.6c) of 2026-12-20. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +49,7 @@ Worst value at each corner, from `signoff run signoff/tica.toml` (signoff 1.6c) 
 | Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 101.0 | 101.3 | 100.9 | 100.7 | 100.9 | met |
 | Phase margin of every loop (deg) | at least 45 | 86.5 | 87.6 | 86.2 | 85.3 | 88.7 | met |
 | Reference current after a supply ramp over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| Model pulse peak against the transistors (dB) | at most 1 | | | | | | pending, the model is not built yet |
+| Model pulse peak against the transistors (dB) | at most 1 | 0.255 | 0.468 | 0.188 | 0.212 | 0.356 | met |
 | Noise, stretch (uA) | at most 0.25 | 0.293 | 0.284 | 0.309 | 0.292 | 0.342 | missed, stretch |
 | Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.371 | | | | | met, stretch |
 | Peak return ratio of the reference loop (dB), project row | at most -3 | -4.53 | -4.59 | -4.37 | -4.59 | -4.01 | met |
@@ -56,14 +58,15 @@ Worst value at each corner, from `signoff run signoff/tica.toml` (signoff 1.6c) 
 | Rest level of sum against 5/7 of vdd (%), project row | within 2 | -0.11 | -0.57 | -1.30 | +0.32 | +0.79 | met |
 | Sink and cascode over their saturation voltage (mV), project row | at least 25 | 59.0 | 50.9 | 60.9 | 60.7 | 39.9 | met |
 | Drop of x below vdd against the replica's (%), project row | within 1 | -0.001 | -0.11 | -0.07 | +0.10 | -0.28 | met |
+| Clamp threshold (uA), project row | at least 250 | 739 | 581 | 1030 | 866 | 423 | met |
 
 The combining row at tt alone (function_tt) gives the same 101.0 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 269 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
-The verdict of the tica run is SIGNOFF OPEN and that of the core run SIGNOFF PASS. `signoff/pending` lists every open item: the model row, the noise stretch row, and the parts not built yet (the model, the datasheet and the two circuit faults). The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
+The verdict of the tica release run is SIGNOFF PASS, with both planted circuit faults caught (`doc/faults.rst`), and that of the core run SIGNOFF PASS. `signoff/pending` lists the one open item, the noise stretch row, which gates nothing. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this design flow, together with ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A) and Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs the Python packages into `build/venv`, draws the core with `make gds` and fails if a tool is missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that fails is on the pending list.
+The project needs `signoff`, the sign-off command of this design flow, together with ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A) and Python 3 with NumPy, Matplotlib, pytest and the klayout module. `.ci/run` installs the Python packages into `build/venv`, draws the core with `make gds` and fails if a tool is missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Use
 
@@ -90,6 +93,10 @@ make test    # the test command: pytest, then signoff run on every configuration
 | func | signed peaks and combine_pct |
 | stability | pm_deg of the four booster loops and the replica loop, peak return ratio of the reference loop (post script `benches/stability.py`) |
 | startup | ratio, reference current and nsink after a supply ramp |
+| threshold | clamp_ua, the clamp threshold of input 1 by bisection |
+| model | err_db, the command bench `model/fit.py`: it fits the channel model from runs of the blocks at the corner (`model/decks/`), writes `params.json` and holds the model's pulse peaks to the transistors' (`doc/model.rst`) |
+
+The ac, noise, linearity and overload benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder).
 
 Once the core is drawn, every bench above simulates its extracted netlist, in which the devices are renumbered. The benches therefore probe only the core's ports and the nets xa and xb, which are labelled in its top cell. The probes of devices inside the core are kept in the benches below, which are listed in `signoff/tica.toml` but feed no row. `signoff run` skips such benches, and `make probes CORNER=tt` runs them on the core's schematic.
 
@@ -109,6 +116,9 @@ The following targets are not part of `make test`.
 | `make probes CORNER=tt` | the device benches at one corner |
 | `make crossings` | the short benches at the 24 crossings of `benches/crossings.toml` (ss and ff at both ends of temperature and supply, sf and fs at both ends of temperature at 1.62 V, each with RC low and high), six runs at once, with every figure in `build/crossings/table.md` and each miss of a row that binds at every corner marked. `CROSSINGS=name,name` runs some corners only. It fails if a run crashes or prints nothing. |
 | `make noise-nsink-short` | in_ua at tt, ss_hot and ff_cold with the nsink filter resistor of the bias block shorted, against the clean project |
+| `make model CORNER=tt` | the channel model fitted at one corner, in `build/model/tt.json` |
+| `make datasheet` | the datasheet's plots in `doc/`, from the waveforms of the last `signoff run signoff/tica.toml`; `RUN_NAME` names that run under each plot |
+| `make walk` | `doc/walk_error.png` and `doc/walk_error.rst` from the model and clamp threshold of the last signoff run, named by `RUN_NAME` |
 | `make stability-weak-load` | pm_deg of the four booster loops at tt, ss_hot and ff_cold with the booster load diodes at half width, against the clean project |
 
 The last two apply a patch from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout.
@@ -117,4 +127,4 @@ The last two apply a patch from `benches/variants/` to a copy of the work tree u
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings with the test or run that covers each. `doc/notes/` keeps one short note for each design failure met so far, with its cause and fix. `doc/layout.rst` describes the drawn core, `doc/crossings.rst` records the crossing runs and `doc/mismatch.rst` the attempts on the transimpedance spread.
+`doc/datasheet.rst` is the datasheet and `doc/model.rst` describes the channel model and its fit. `doc/faults.rst` lists the planted faults with their trials. `doc/design_review.rst` holds the review findings with the test or run that covers each. `doc/notes/` keeps one short note for each design failure met so far, with its cause and fix. `doc/layout.rst` describes the drawn core, `doc/crossings.rst` records the crossing runs and `doc/mismatch.rst` the attempts on the transimpedance spread.
