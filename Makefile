@@ -62,7 +62,7 @@ datasheet:
 
 # the channel model at one corner, fitted by the command bench that signoff runs
 .PHONY: model walk
-model:
+model: gds
 	$(SIGNOFF) sim signoff/tica.toml model --corner $(CORNER) --out build/model/run-$(CORNER)
 	cp build/model/run-$(CORNER)/spec/model/$(CORNER)/params.json build/model/$(CORNER).json
 

@@ -34,8 +34,8 @@ unless given). The input noise density :math:`i_n` is white through the same pol
 Fit
 ---
 
-Each fit runs three decks from ``model/decks/`` at the corner that signoff gives, on the same cells as the
-other benches (the extracted core, the other blocks as schematics).
+Each fit runs two decks from ``model/decks/`` at the corner that signoff gives, on the same cells as the other
+benches (the extracted core, the other blocks as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +56,8 @@ other benches (the extracted core, the other blocks as schematics).
      - noise to v(outp,outn) (``small.sp``)
      - output noise from 1 MHz to 1 GHz over :math:`G`, over :math:`\sqrt{\pi f_p/2}`
    * - :math:`L`, :math:`k`
-     - dc sweep of each input from 0 to 300 uA through bias, core, clamps, second combiner, balun and comparator
-       load, with ref held at the rest level of sum (``chain.sp``)
+     - operating points of each input at dc currents from 0 to 300 uA through bias, core, clamps, second
+       combiner, balun and comparator load, with ref held at the rest level of sum (``chain.sp``)
      - least squares of :math:`f` against the rise of the static output, with the slope at rest as the linear
        output
 

@@ -66,12 +66,12 @@ def pulse_peak(channel, peak_ua):
 
 
 def crossing_time(channel, peak_ua, threshold_mv=THRESHOLD_MV):
-    """first time the output reaches threshold_mv, in s from the pulse start, or None"""
+    """first time the output reaches threshold_mv, in s from the pulse start, or None if it never crosses"""
     target = unlimit(threshold_mv, channel) - channel["offset_mv"]
     early, late = 0.0, peak_time(channel)
-    if target <= 0:
-        return 0.0
-    if float(linear_mv(late, channel, peak_ua)) < target:
+
+    # an output that rests above the threshold has no crossing either
+    if target <= 0 or float(linear_mv(late, channel, peak_ua)) < target:
         return None
 
     # the linear part rises monotonically up to its peak
@@ -135,7 +135,7 @@ def main(argv=None):
     print(f"peak_mv = {pulse_peak(channel, args.peak_ua):.4g}")
     crossing = crossing_time(channel, args.peak_ua, args.threshold_mv)
     if crossing is None:
-        print(f"error: the pulse does not reach {args.threshold_mv} mV", file=sys.stderr)
+        print(f"error: the output does not cross {args.threshold_mv} mV on this pulse", file=sys.stderr)
         return 1
     print(f"crossing_ps = {crossing * 1e12:.1f}")
     return 0

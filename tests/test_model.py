@@ -58,6 +58,10 @@ def test_pulse_below_threshold_never_crosses(channels):
     assert tica.crossing_time(channels[1], 1, 15.0) is None
 
 
+def test_output_resting_above_threshold_never_crosses(channels):
+    assert tica.crossing_time(dict(channels[1], offset_mv=20.0), 20, 15.0) is None
+
+
 def test_limit_clips_the_peak(channels):
     linear = tica.pulse_peak(channels[1], 200)
     assert tica.pulse_peak(channels[2], 200) == pytest.approx(linear / math.sqrt(1 + (linear / 100) ** 2), rel=1e-9)

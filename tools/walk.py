@@ -8,6 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
 import tica  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
@@ -100,22 +101,15 @@ def write_table(rows, path, run_name):
 
 
 def write_plot(rows, path, run_name):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    import datasheet
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    fig, axes = datasheet.figure(f"Walk error at a {tica.THRESHOLD_MV:g} mV threshold, 10 uA to the clamp level",
+                                 f"model fitted in the {run_name}")
     for row in rows:
         axes.semilogx(row["amplitudes"], row["walk"] * 1e12, label=f"{row['corner']} (input {row['input']})")
-    axes.set_xlabel("pulse peak (uA)")
-    axes.set_ylabel("walk error (ps)")
-    axes.set_title(f"Walk error at a {tica.THRESHOLD_MV:g} mV threshold, 10 uA to the clamp level")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, f"model fitted in the {run_name}", fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path)
-    plt.close(figure)
+    axes.set_xlabel("Pulse peak (uA)")
+    axes.set_ylabel("Walk error (ps)")
+    datasheet.save(fig, axes, path)
 
 
 def main(argv=None):
