@@ -54,10 +54,10 @@ gds:
 core-png: gds
 	$(KLAYOUT) -zz -rd gds=build/gds/core.gds -rd png=doc/core.png -rd width=900 -r layout/png.py
 
-# waveform plots of the datasheet, drawn into doc/ from the last signoff run of the whole circuit
+# plots of the datasheet, drawn into doc/ from the last signoff run of the whole circuit and from the layout
 RUN_NAME ?= last signoff run of signoff/tica.toml
 .PHONY: datasheet
-datasheet:
+datasheet: core-png walk
 	$(PYTHON) tools/datasheet.py --run build/signoff/tica --run-name "$(RUN_NAME)"
 
 # the channel model at one corner, fitted by the command bench that signoff runs

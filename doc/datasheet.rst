@@ -349,8 +349,8 @@ The jitter is the model's output noise over the slope of the output at the cross
 Plots
 -----
 
-``make datasheet`` draws the plots below from the waveforms that the benches write in the release run. Each plot
-names that run under it.
+``make datasheet`` draws the plots below from the waveforms that the benches write in the release run, and
+names that run under each. It also draws the walk error above and the layout below.
 
 .. image:: zt.png
 
@@ -360,7 +360,8 @@ names that run under it.
 
 .. image:: overload.png
 
-The drawn core (``make core-png``) is shown below, and ``doc/layout.rst`` describes its floorplan.
+The drawn core is shown below, as ``layout/core.py`` draws it (``make gds``), and ``doc/layout.rst`` describes its
+floorplan.
 
 .. image:: core.png
 

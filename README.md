@@ -116,7 +116,7 @@ The following targets are not part of `make test`.
 | `make probes CORNER=tt` | the device benches at one corner |
 | `make crossings` | the short benches at the 24 crossings of `benches/crossings.toml` (ss and ff at both ends of temperature and supply, sf and fs at both ends of temperature at 1.62 V, each with RC low and high), six runs at once, with every figure in `build/crossings/table.md` and each miss of a row that binds at every corner marked. `CROSSINGS=name,name` runs some corners only. It fails if a run crashes or prints nothing. |
 | `make model CORNER=tt` | the channel model fitted at one corner, in `build/model/tt.json` |
-| `make datasheet` | the datasheet's plots in `doc/`, from the waveforms of the last `signoff run signoff/tica.toml`; `RUN_NAME` names that run under each plot |
+| `make datasheet` | the datasheet's plots in `doc/`: the layout, the walk error and the waveforms of the last `signoff run signoff/tica.toml`, whose name `RUN_NAME` writes under each plot of that run |
 | `make walk` | `doc/walk_error.png` and `doc/walk_error.rst` from the model and clamp threshold of the last signoff run, named by `RUN_NAME` |
 | `make noise-nsink-short` | in_ua at tt, ss_hot and ff_cold with the nsink filter resistor of the bias block shorted, against the clean project |
 | `make stability-weak-load` | pm_deg of the four booster loops at tt, ss_hot and ff_cold with the booster load diodes at half width, against the clean project |
