@@ -46,3 +46,15 @@ def test_incomplete_run_draws_nothing(tmp_path, capsys):
     assert datasheet.main(["--run", str(RUN), "--run-name", "case", "--out", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+def test_rest_level_of_a_step():
+    # 2 mV before the pulse and 50 mV after 20.5 ns, so only the window from 18 to 20 ns counts
+    time = np.linspace(0, 40e-9, 4001)
+    value = np.where(time < 20.5e-9, 2e-3, 50e-3)
+    assert datasheet.rest_level(time, value) == pytest.approx(2e-3, rel=1e-9)
+
+
+def test_rest_level_without_points_fails():
+    with pytest.raises(datasheet.DatasheetError, match="fewer than two points"):
+        datasheet.rest_level(np.array([0.0, 30e-9]), np.array([1.0, 1.0]))
