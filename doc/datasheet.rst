@@ -246,7 +246,7 @@ Clamp threshold
 The clamp threshold is the peak of a bench pulse on one input at which the clamp's peak current reaches a tenth
 of that peak. ``benches/threshold.sp`` finds it on input 1 by bisection on a log scale between 100 uA and 3 mA,
 to within 1.3 %. Its row holds it above 250 uA, the largest amplitude at which the model is held to the
-transistors.
+transistors. The values below are those of the release run.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,8 @@ transistors.
      - 423
 
 The output is already at its limit well below the threshold, so the clamp shapes the recovery from an overload
-and not the pulse peak. During a 2 mA pulse the clamp takes 1.6 to 1.8 mA and the input rises 0.68 to 0.94 V.
+and not the pulse peak. During a 2 mA pulse the clamp takes 1.56 to 1.83 mA and the input rises 0.69 to 0.94 V
+(overload bench, release run).
 
 Channel model
 -------------
@@ -393,6 +394,6 @@ Known limits
 ------------
 
 - The noise stretch goal of 0.25 uA is missed, with 0.342 uA at ff_hot. It stands in ``signoff/pending``.
-- During a 2 mA overload the input comes to within 30 mV of a 1.62 V supply at ss_cold.
+- During a 2 mA overload the input comes to within 30 mV of a 1.62 V supply at ss_cold (``doc/notes/clamp-rest.rst``).
 - The model is fitted without mismatch, so its offset is the systematic one. The mismatch offset is given by the
   offset row.
