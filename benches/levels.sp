@@ -29,8 +29,8 @@ foreach n 1 2 3 4
   echo "clamp_rest_ua = $&clamp_rest_ua"
 end
 
-* sum against its target of 5/7 of vdd
-let sum_err_pct = 100 * (v(xdut.sum) / (v(vdd) * 5 / 7) - 1)
+* sum against its target of 32/49 of vdd
+let sum_err_pct = 100 * (v(xdut.sum) / (v(vdd) * 32 / 49) - 1)
 echo "sum_err_pct = $&sum_err_pct"
 
 * x of each pair against the replica's

@@ -29,9 +29,16 @@ print sink_vds
 * branch currents of input 1 and pair a in uA
 let m1_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
 let booster_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
-let booster_source_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let booster_source_ua = 1e6 * abs(@m.xdut.xcore.xrgc1.xmp.msky130_fd_pr__pfet_01v8[id])
 let m3_ua = 1e6 * abs(@m.xdut.xcore.xcomb1a.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
 print m1_ua booster_ua booster_source_ua m3_ua
+
+* m3 and its cascode of pair a, over their saturation voltage
+let m3_vsd = v(xdut.xcore.xcomb1a.src) - v(xdut.xcore.xcomb1a.d3)
+let m3_margin_mv = 1e3 * (m3_vsd - abs(@m.xdut.xcore.xcomb1a.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let cascode_vsd = v(xdut.xcore.xcomb1a.d3) - v(xdut.ia)
+let cascode_margin_mv = 1e3 * (cascode_vsd - abs(@m.xdut.xcore.xcomb1a.xmc3.msky130_fd_pr__pfet_01v8[vdsat]))
+print m3_vsd m3_margin_mv cascode_vsd cascode_margin_mv
 
 * transconductances in mS
 let gm1_ms = 1e3 * @m.xdut.xcore.xrgc1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]

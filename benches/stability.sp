@@ -12,15 +12,15 @@ xpd4 in4 j4 cat photodiode
 xpd3 in3 j3 cat photodiode
 
 * the combiner, with each loop broken by a probe: v(gate) = v(boost) + vprobe
-xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 gate1 gate2 gate3 gate4 ia ib nsink ncas pboost vdd 0 core
+xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 gate1 gate2 gate3 gate4 ia ib nsink ncas pboost pcas vdd 0 core
 xclamp1 in1 vclamp 0 clamp
 xclamp2 in2 vclamp 0 clamp
 xclamp3 in3 vclamp 0 clamp
 xclamp4 in4 vclamp 0 clamp
 xcomb2 ia ib sum vkeep vdd 0 comb2
-xlpf sum ref 0 lpf
+xlpf sum ref lpfb 0 lpf
 xbalun sum ref outp outn ntail vdd 0 balun
-xbias vdd 0 nsink ncas pboost ntail vkeep vclamp loopa loopb refa refb bias
+xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb loopa loopb refa refb bias
 xload outp outn vdd 0 comparator_load
 
 * wire loads of tica.sp

@@ -1,4 +1,4 @@
-.subckt bias vdd vss nsink ncas pboost ntail vkeep vclamp loopa loopb refa refb
+.subckt bias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb loopa loopb refa refb
 
 * constant-gm reference, 10 uA
 * refa and refb break the reference loop at the pfet gate line, joined at the top level
@@ -18,7 +18,7 @@ xsi refa kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xmpa ntd refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4 ; 40 uA into the tail diode
 xmta ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9 ; tail copy at 1/10
 xmna pbd ntd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9 ; 40 uA out of the booster diode
-xmpb pbd pbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; booster source copy at 1/12
+xmpb pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.7 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9 ; booster source copy at 1/12
 xmnc vcd ntd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA out of the clamp copy
 xmpo otail refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; 10 uA error amplifier tail
 xmpk vkd refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.1 uA for the keeper copy
@@ -27,8 +27,8 @@ xmpk vkd refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 
 * a sink copy on the sink gate feeds the cascode copy, so the cascode's vgs and the room under it follow the sink current
 xmcs cmir loopb cdeg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; sink at 1/10
 xrcs cdeg vss vss sky130_fd_pr__res_high_po w=1 l=12.8 ; degeneration at 1/10, 4.4 kohm
-xmcm cmir cmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; a tenth of the sink current, 25 uA at tt
-xmcp ncd cmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmcm cmir cmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4 ; a tenth of the sink current, 28 uA at tt, wide so that xmcp stays saturated at ss_cold
+xmcp ncd cmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4
 xmcd ncd ncd cfoot vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; sink copy at 1/5.3 of its w/l: its vgs of vth + 2.3 vov splits the room between sink and cascode at the ff hot and sf corners
 xrc cfoot vss vss sky130_fd_pr__res_high_po w=1 l=12.8 ; degeneration at 1/10
 
@@ -58,7 +58,7 @@ xrd4 rdeg4 vss vss sky130_fd_pr__res_high_po w=4 l=4.1
 xm1r rx rgate rin rin sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 ; m1 copy, own p-well
 xd1r rgate rgate rmid rmid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 ; booster load copy
 xd2r rmid rmid vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
-xmsp rgate pbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 nf=1 ad=1.51 as=1.51 pd=11.0 ps=11.0 ; a quarter of the booster load current, 28 uA
+xmsp rgate pbd vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.7 nf=1 ad=3.77 as=3.77 pd=26.6 ps=26.6 ; a quarter of the booster load current, 28 uA
 xmrc vss vclamp rin rin sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=3 ad=4.18 as=4.18 pd=29.8 ps=29.8 ; clamp at 1/4, so the replica sees what a clamp takes at rest
 
 * replica of the first combiner: 8 units of r1 for a quarter of twice the current
@@ -70,31 +70,32 @@ xr1r5 r1n4 r1n5 vdd sky130_fd_pr__res_high_po w=2 l=5.53
 xr1r6 r1n5 r1n6 vdd sky130_fd_pr__res_high_po w=2 l=5.53
 xr1r7 r1n6 r1n7 vdd sky130_fd_pr__res_high_po w=2 l=5.53
 xr1r8 r1n7 rx vdd sky130_fd_pr__res_high_po w=2 l=5.53
-xrs1 vdd rs1 vdd sky130_fd_pr__res_high_po w=4 l=2.0 ; source resistor copy, four units
-xrs2 rs1 rs2 vdd sky130_fd_pr__res_high_po w=4 l=2.0
-xrs3 rs2 rs3 vdd sky130_fd_pr__res_high_po w=4 l=2.0
-xrs4 rs3 rsrc3 vdd sky130_fd_pr__res_high_po w=4 l=2.0
-xm3r rsum rx rsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4 ; m3 copy at 1/4
+xrs1 vdd rs1 vdd sky130_fd_pr__res_high_po w=4 l=1.15 ; source resistor copy, four units
+xrs2 rs1 rs2 vdd sky130_fd_pr__res_high_po w=4 l=1.15
+xrs3 rs2 rs3 vdd sky130_fd_pr__res_high_po w=4 l=1.15
+xrs4 rs3 rsrc3 vdd sky130_fd_pr__res_high_po w=4 l=1.15
+xm3r r3d rx rsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=10.2 as=10.2 pd=72.0 ps=72.0 ; m3 copy at 1/4
+xc3r rsum pcas r3d vdd sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7 ; cascode copy at 1/4
 
-* replica of r4: 8 units for a quarter of half the current, tapped at half
-xr4r1 rsum r4n1 vss sky130_fd_pr__res_high_po w=2 l=12.3
-xr4r2 r4n1 r4n2 vss sky130_fd_pr__res_high_po w=2 l=12.3
-xr4r3 r4n2 r4n3 vss sky130_fd_pr__res_high_po w=2 l=12.3
-xr4r4 r4n3 rhalf vss sky130_fd_pr__res_high_po w=2 l=12.3
-xr4r5 rhalf r4n5 vss sky130_fd_pr__res_high_po w=2 l=12.3
-xr4r6 r4n5 r4n6 vss sky130_fd_pr__res_high_po w=2 l=12.3
-xr4r7 r4n6 r4n7 vss sky130_fd_pr__res_high_po w=2 l=12.3
-xr4r8 r4n7 vss vss sky130_fd_pr__res_high_po w=2 l=12.3
+* replica of r4: 8 units for a quarter of half the current, tapped at 7/8
+xr4r1 rsum rtap vss sky130_fd_pr__res_high_po w=2 l=6.77
+xr4r2 rtap r4n2 vss sky130_fd_pr__res_high_po w=2 l=6.77
+xr4r3 r4n2 r4n3 vss sky130_fd_pr__res_high_po w=2 l=6.77
+xr4r4 r4n3 r4n4 vss sky130_fd_pr__res_high_po w=2 l=6.77
+xr4r5 r4n4 r4n5 vss sky130_fd_pr__res_high_po w=2 l=6.77
+xr4r6 r4n5 r4n6 vss sky130_fd_pr__res_high_po w=2 l=6.77
+xr4r7 r4n6 r4n7 vss sky130_fd_pr__res_high_po w=2 l=6.77
+xr4r8 r4n7 vss vss sky130_fd_pr__res_high_po w=2 l=6.77
 
-* error amplifier: half the replica sum against 5/14 of vdd
-xmoa oa d5 otail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pfet pair, inputs near 0.36 vdd
-xmob loopa rhalf otail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* error amplifier: 7/8 of the replica sum against 8/14 of vdd, so sum rests at 32/49 of vdd
+xmoa oa d8 otail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pfet pair, inputs near 0.36 vdd
+xmob loopa rtap otail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmla oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long mirror for a low offset
 xmlb loopa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcc loopb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, dominant pole of the replica loop
 
-* keeper gate: 7/14 of vdd plus the vgs of a keeper copy
-xmkd vkd vkd d7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeper at 1/10, so the keeper takes about 1 uA when sum reaches d7
+* keeper gate: 6/14 of vdd plus the vgs of a keeper copy
+xmkd vkd vkd d6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeper at 1/20, so the keeper takes about 2 uA when sum reaches d6
 
 * clamp gate: a clamp copy at 1/100 with 10 uA, its source one follower vsg above the replica input
 * the follower is a pfet_01v8 like the clamps, so a clamp at rest sits near zero vsg at every corner and turns on once
@@ -102,6 +103,15 @@ xmkd vkd vkd d7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xmpt ctop refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 20 uA, 10 uA of it for the follower
 xmpf vss rin ctop ctop sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; follower at the copy's density
 xmcl vcd vcd ctop ctop sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; own n-well like the clamps
+
+* m3 cascode gate: a cascode copy at its own density, hung from a tap of vdd
+* the loop holds i3 rs at a fixed share of vdd (32/49 rs / 2 r4), and m3 needs about the same room at every
+* corner, so a divider gives both, 0.05 and 0.15 of vdd, and follows vdd as m3's source does
+xrt vdd pbs vss sky130_fd_pr__res_high_po w=1 l=23.2 ; 7.9 kohm over 40 kohm, 0.20 of vdd
+xrtb pbs vss vss sky130_fd_pr__res_high_po w=1 l=97.7
+xnq3 pck ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 uA, cascoded so that it does not follow pcd
+xnk3 pcd ncas pck vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpc pcd pcd pbs vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 nf=1 ad=0.64 as=0.64 pd=5.0 ps=5.0 ; cascode copy at its density
 
 * filters, 300 kohm and 10 pF for 53 kHz, on every line that leaves the block
 xft ntd ntail vss sky130_fd_pr__res_high_po w=0.5 l=461
@@ -112,10 +122,18 @@ xfc ncd ncas vss sky130_fd_pr__res_high_po w=0.5 l=461
 xcf ncas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xfp pbd pboost vss sky130_fd_pr__res_high_po w=0.5 l=461
 xcp pboost vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xfq pcd pcas vss sky130_fd_pr__res_high_po w=0.5 l=4610 ; 3 mohm: the 0.16 of vdd that m3 is given follows vdd, and must not reach pcas above 5 khz
+xcq pcas vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xfk vkd vkeep vss sky130_fd_pr__res_high_po w=0.5 l=461
 xck vkeep vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xfl vcd vclamp vss sky130_fd_pr__res_high_po w=0.5 l=461
 xcl vclamp vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* bottom plate of the low-pass
+* the loop holds sum at 32/49 of vdd, so up to its own bandwidth sum carries that share of a ripple on vdd through
+* the nsink filter; the low-pass cap sees 9/14 through a matched filter, so the balun does not
+xfb d9 lpfb vss sky130_fd_pr__res_high_po w=0.5 l=380 ; 130 kohm
+xcb lpfb vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 ; 12 pF, the nsink cap and the four sink gates
 
 * wire load
 cwr refa vdd 30f ; estimate: reference gate line to seven mirrors

@@ -1,4 +1,4 @@
-.subckt comb1 x iout vdd
+.subckt comb1 x iout pcas vdd vss
 
 * summing node
 * r1 and rs are built from the same units as their replicas in the bias block, two in series by two in parallel,
@@ -9,9 +9,14 @@ xr1c vdd r1c vdd sky130_fd_pr__res_high_po w=2 l=5.53
 xr1d r1c x vdd sky130_fd_pr__res_high_po w=2 l=5.53
 
 * transconductor
-xm3 iout x src vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=24.6 as=24.6 pd=175 ps=175 ; wide for a low vsg, which keeps x at 0.85 V at ss_cold
-xrsa vdd rsa vdd sky130_fd_pr__res_high_po w=4 l=2.0 ; four units of 270 ohm, degeneration for linearity
-xrsb rsa src vdd sky130_fd_pr__res_high_po w=4 l=2.0
-xrsc vdd rsc vdd sky130_fd_pr__res_high_po w=4 l=2.0
-xrsd rsc src vdd sky130_fd_pr__res_high_po w=4 l=2.0
+xm3 d3 x src vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=36.3 as=36.3 pd=257 ps=257 ; wide for a low vsg at 0.45 mA, which keeps x at 0.85 V at ss_cold
+xrsa vdd rsa vdd sky130_fd_pr__res_high_po w=4 l=1.15 ; four units of 200 ohm, degeneration for linearity
+xrsb rsa src vdd sky130_fd_pr__res_high_po w=4 l=1.15
+xrsc vdd rsc vdd sky130_fd_pr__res_high_po w=4 l=1.15
+xrsd rsc src vdd sky130_fd_pr__res_high_po w=4 l=1.15
+xcs src vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 2.4 pF: a zero near 330 MHz against the pole of x, and src lags a ripple on vdd as x does
+
+* cascode
+* it holds m3's drain a fixed step under its source, so m3's current no longer follows vdd against sum
+xmc3 iout pcas d3 vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=30.5 as=30.5 pd=216 ps=216 ; regular vt, since its gate level is free: gm ro of 19 to 31 against 4 to 6 for lvt at this length
 .ends comb1

@@ -3,9 +3,9 @@
 * summing node
 rwa ia sum sky130_fd_pr__res_generic_m1 w=1 l=40 ; route from each first combiner
 rwb ib sum sky130_fd_pr__res_generic_m1 w=1 l=40
-xr4 sum vss vss sky130_fd_pr__res_high_po w=2 l=12.3 ; 2.2 kohm, sum at 5/7 of vdd with 0.29 mA from each m3
+xr4 sum vss vss sky130_fd_pr__res_high_po w=2 l=6.77 ; 1.3 kohm, the impedance that both m3 and r4 gave before the cascodes
 cws sum vss 60f ; estimate
 
 * keeper
-xmk vdd vkeep sum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.17 as=2.17 pd=15.4 ps=15.4 ; off until sum falls 0.4 V, then holds it
+xmk vdd vkeep sum vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.62 as=3.62 pd=25.7 ps=25.7 ; off until sum falls 0.36 to 0.44 V, then holds it against both m3 cut off (1.2 mA)
 .ends comb2

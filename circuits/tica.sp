@@ -1,7 +1,7 @@
 .subckt tica in1 in2 in3 in4 outp outn vdd vss
 
 * buffers and first combiners, each booster output joined to its m1 gate
-xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib nsink ncas pboost vdd vss core
+xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib nsink ncas pboost pcas vdd vss core
 
 * clamps
 xclamp1 in1 vclamp vss clamp
@@ -11,11 +11,11 @@ xclamp4 in4 vclamp vss clamp
 
 * second combiner and balun
 xcomb2 ia ib sum vkeep vdd vss comb2
-xlpf sum ref vss lpf
+xlpf sum ref lpfb vss lpf
 xbalun sum ref outp outn ntail vdd vss balun
 
 * bias, both loops closed
-xbias vdd vss nsink ncas pboost ntail vkeep vclamp loop loop cgm cgm bias
+xbias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb loop loop cgm cgm bias
 
 * wire load
 cwa ia vss 50f ; estimate: core to second combiner
