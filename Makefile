@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op levels ac noise offset linearity overload power func stability startup
+BENCHES := op levels ac noise offset linearity overload power func stability startup one_cell
 
 .PHONY: test pytest signoff tt $(BENCHES)
 

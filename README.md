@@ -94,6 +94,7 @@ make test    # the test command: pytest, then signoff run on every configuration
 | stability | pm_deg of the four booster loops and the replica loop, peak return ratio of the reference loop (post script `benches/stability.py`) |
 | startup | ratio, reference current and nsink after a supply ramp |
 | threshold | clamp_ua, the clamp threshold of input 1 by bisection |
+| one_cell | zt_four_db and bw_four_mhz with one cell on each input, zt_one_db and bw_one_mhz with the four cells in parallel on input 1, combining_bw_ratio of the two bandwidths |
 | model | err_db, the command bench `model/fit.py`: it fits the channel model from runs of the blocks at the corner (`model/decks/`), writes `params.json` and holds the model's pulse peaks to the transistors' (`doc/model.rst`) |
 
 The ac, noise, linearity and overload benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder).
