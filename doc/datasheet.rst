@@ -268,6 +268,48 @@ The output is already at its limit well below the threshold, so the clamp shapes
 and not the pulse peak. During a 2 mA pulse the clamp takes 1.56 to 1.83 mA and the input rises 0.69 to 0.94 V
 (overload bench, release run).
 
+Combining against one large cell
+--------------------------------
+
+The four inputs are combined because a cell of four times the area, with four times the capacitance, narrows the
+bandwidth of one input. ``benches/one_cell.sp`` compares the combiner with a 2 pF cell behind 50 Ohm on each input
+against the same combiner with the four cells in parallel on input 1 (8 pF behind 12.5 Ohm) and inputs 2 to 4
+left open. Both see the same total capacitance and photocurrent, so their transimpedance at 10 MHz agrees to
+within 0.01 dB. The bandwidth is taken from each case's own 10 MHz transimpedance, as in the ac bench. The
+figures below come from ``signoff sim signoff/tica.toml one_cell`` of 2026-12-21 on the extracted core, and those
+in parentheses from the same command with ``--schematic`` on the same day. The project row combining_bw holds the
+ratio at 1.15 or more at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Four inputs (MHz)
+     - One input (MHz)
+     - Ratio
+   * - tt
+     - 183.4 (203.5)
+     - 153.6 (165.2)
+     - 1.195 (1.232)
+   * - ss_hot
+     - 151.5 (168.1)
+     - 119.3 (127.7)
+     - 1.270 (1.316)
+   * - ss_cold
+     - 207.5 (229.7)
+     - 160.6 (172.6)
+     - 1.292 (1.331)
+   * - ff_cold
+     - 220.1 (243.8)
+     - 189.1 (203.9)
+     - 1.164 (1.195)
+   * - ff_hot
+     - 192.7 (210.1)
+     - 141.3 (148.2)
+     - 1.364 (1.418)
+
+With one large cell the bandwidth at ss_hot falls to 119.3 MHz, below the 140 MHz of the bandwidth row.
+
 Channel model
 -------------
 

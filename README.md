@@ -14,7 +14,7 @@ A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the pho
  bias: constant-gm reference with start-up, replica loop for the sinks, filtered bias lines
 ```
 
-`doc/datasheet.rst` is the datasheet: ports, operating conditions, every characteristic with its source and run, the clamp threshold, the channel model, the walk error and the main curves.
+`doc/datasheet.rst` is the datasheet: ports, operating conditions, every characteristic with its source and run, the clamp threshold, the bandwidth gained by combining, the channel model, the walk error and the main curves.
 
 The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The clamps, the second combiner, the low-pass, the balun and the bias block stay schematic. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
 
