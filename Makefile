@@ -1,21 +1,34 @@
 SIGNOFF ?= signoff
-PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op levels ac noise offset linearity overload power func stability startup one_cell
+BENCHES := op levels ac psrr noise offset linearity overload power func stability startup threshold one_cell
 
-.PHONY: test pytest signoff tt $(BENCHES)
+# python from the project's own environment, made from requirements.txt on first use
+# signoff's post scripts call python3, so the environment comes first on the path
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+GDS := build/gds/core.gds
+
+.PHONY: test pytest signoff tt venv $(BENCHES)
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # the whole circuit at one corner, every bench
 tt: $(BENCHES)
 
-$(BENCHES):
+$(BENCHES): $(GDS) | $(VENV)/bin/python
 	$(SIGNOFF) sim signoff/tica.toml $@ --corner $(CORNER)
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: $(GDS) | $(VENV)/bin/python
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -27,31 +40,48 @@ test: pytest signoff
 PROBES := op_devices ac_devices noise_devices linearity_devices
 
 .PHONY: probes
-probes:
+probes: venv
 	$(SIGNOFF) sim signoff/tica.toml $(PROBES) --corner $(CORNER) --schematic --samples 0 -j 3
 
 # the shortest benches at every crossing of the specification's ranges
 # CROSSINGS narrows the run to some corners, with commas between them
 .PHONY: crossings
-crossings:
+crossings: $(GDS) | $(VENV)/bin/python
 	$(PYTHON) tools/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS))
 
 # design experiments on a patched copy of the project, against the clean one
-.PHONY: noise-nsink-short stability-weak-load
-noise-nsink-short:
+.PHONY: noise-nsink-short stability-weak-load noise-attempts
+noise-nsink-short: venv
 	$(PYTHON) tools/variant.py benches/variants/nsink_filter_shorted.patch noise in_ua --corners tt,ss_hot,ff_cold
 
-stability-weak-load:
+stability-weak-load: venv
 	$(PYTHON) tools/variant.py benches/variants/weak_booster_load.patch stability \
 		booster1_pm_deg,booster2_pm_deg,booster3_pm_deg,booster4_pm_deg --corners tt,ss_hot,ff_cold
+
+# the three attempts on the noise stretch, each against the clean project at every corner
+NOISE_ATTEMPTS := noise_booster_current noise_r1_higher noise_booster_and_r1
+noise-attempts: venv
+	@for attempt in $(NOISE_ATTEMPTS); do \
+		for bench in noise ac; do \
+			$(PYTHON) tools/variant.py benches/variants/$$attempt.patch $$bench in_ua,zt_db,bw_mhz \
+				--corners tt,ss_hot,ss_cold,ff_cold,ff_hot || exit 1; \
+		done; \
+		$(PYTHON) tools/variant.py benches/variants/$$attempt.patch power p_mw --corners tt || exit 1; \
+		$(PYTHON) tools/variant.py benches/variants/$$attempt.patch noise_devices \
+			contrib_booster_uv,contrib_sink_uv,contrib_r1_uv,contrib_m1_uv,contrib_m3_uv,contrib_rs_uv,contrib_photodiode_uv,contrib_balun_uv,contrib_comb2_uv,contrib_core_other_uv,contrib_total_uv \
+			--corners tt,ff_hot || exit 1; \
+	done
 
 # the drawn core: layout/core.py writes build/gds/core.gds; core-png draws doc/core.png from it (layout/png.py)
 KLAYOUT ?= klayout
 .PHONY: gds core-png
-gds:
-	$(PYTHON) layout/core.py build/gds/core.gds
+gds: venv
+	$(PYTHON) layout/core.py $(GDS)
 
-core-png: gds
+$(GDS): layout/core.py | $(VENV)/bin/python
+	$(PYTHON) layout/core.py $(GDS)
+
+core-png: $(GDS)
 	$(KLAYOUT) -zz -rd gds=build/gds/core.gds -rd png=doc/core.png -rd width=900 -r layout/png.py
 
 # plots of the datasheet, drawn into doc/ from the last signoff run of the whole circuit and from the layout
@@ -62,10 +92,10 @@ datasheet: core-png walk
 
 # the channel model at one corner, fitted by the command bench that signoff runs
 .PHONY: model walk
-model: gds
+model: $(GDS) | $(VENV)/bin/python
 	$(SIGNOFF) sim signoff/tica.toml model --corner $(CORNER) --out build/model/run-$(CORNER)
 	cp build/model/run-$(CORNER)/spec/model/$(CORNER)/params.json build/model/$(CORNER).json
 
 # walk error of every corner, from the model and the clamp threshold of the last signoff run
-walk:
+walk: venv
 	$(PYTHON) tools/walk.py --run build/signoff/tica --run-name "$(RUN_NAME)"
