@@ -75,7 +75,7 @@ xrs2 rs1 rs2 vdd sky130_fd_pr__res_high_po w=4 l=1.15
 xrs3 rs2 rs3 vdd sky130_fd_pr__res_high_po w=4 l=1.15
 xrs4 rs3 rsrc3 vdd sky130_fd_pr__res_high_po w=4 l=1.15
 xm3r r3d rx rsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=10.2 as=10.2 pd=72.0 ps=72.0 ; m3 copy at 1/4
-xc3r rsum pcas r3d vdd sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7 ; cascode copy at 1/4
+xc3r rsum pcas r3d vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4 ; cascode copy at 1/4
 
 * replica of r4: 8 units for a quarter of half the current, tapped at 7/8
 xr4r1 rsum rtap vss sky130_fd_pr__res_high_po w=2 l=6.77
@@ -111,7 +111,7 @@ xrt vdd pbs vss sky130_fd_pr__res_high_po w=1 l=23.2 ; 7.9 kohm over 40 kohm, 0.
 xrtb pbs vss vss sky130_fd_pr__res_high_po w=1 l=97.7
 xnq3 pck ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 uA, cascoded so that it does not follow pcd
 xnk3 pcd ncas pck vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpc pcd pcd pbs vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 nf=1 ad=0.64 as=0.64 pd=5.0 ps=5.0 ; cascode copy at its density
+xmpc pcd pcd pbs vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 ; cascode copy at its density
 
 * filters, 300 kohm and 10 pF for 53 kHz, on every line that leaves the block
 xft ntd ntail vss sky130_fd_pr__res_high_po w=0.5 l=461

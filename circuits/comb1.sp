@@ -14,9 +14,9 @@ xrsa vdd rsa vdd sky130_fd_pr__res_high_po w=4 l=1.15 ; four units of 200 ohm, d
 xrsb rsa src vdd sky130_fd_pr__res_high_po w=4 l=1.15
 xrsc vdd rsc vdd sky130_fd_pr__res_high_po w=4 l=1.15
 xrsd rsc src vdd sky130_fd_pr__res_high_po w=4 l=1.15
-xcs src vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 2.4 pF: a zero near 330 MHz against the pole of x, and src lags a ripple on vdd as x does
+xcs src vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1.0 pF: a zero near 800 MHz against the poles of x and sum, and src lags a ripple on vdd as x does
 
 * cascode
 * it holds m3's drain a fixed step under its source, so m3's current no longer follows vdd against sum
-xmc3 iout pcas d3 vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=30.5 as=30.5 pd=216 ps=216 ; regular vt, since its gate level is free: gm ro of 19 to 31 against 4 to 6 for lvt at this length
+xmc3 iout pcas d3 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=16 ad=24.7 as=24.7 pd=175 ps=175 ; regular vt, since its gate level is free: gm ro of 19 to 31 against 4 to 6 for lvt at this length
 .ends comb1
