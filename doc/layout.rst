@@ -5,35 +5,58 @@ The core holds the four RGC buffers and the two first combiners of ``circuits/co
 
 .. image:: core.png
 
-``make core-png`` draws the picture above from the GDS with ``layout/png.py``.
+``make core-png`` of 2026-12-21 drew the picture above from the GDS with ``layout/png.py``.
 
 Floorplan
 ---------
 
-The two pairs sit on the two diagonals of a 2 by 2 array, rgc1 and rgc2 (pair a) on one and rgc3 and rgc4 (pair b) on the other, so both pairs share one centroid. Each buffer is mirrored so that the drain bus of its M1 faces the centre strip and its input faces the outer edge. A band between the upper and the lower buffers carries nsink, ncas and pboost on metal 4 past all four channels.
+The two pairs sit on the two diagonals of a 2 by 2 array, rgc1 and rgc2 (pair a) on one and rgc3 and rgc4 (pair b) on the other, so both pairs share one centroid. Each buffer is mirrored so that the drain bus of its M1 faces the centre strip and its input faces the outer edge. A band between the upper and the lower buffers carries nsink, ncas, pcas and pboost on metal 4 past all four channels.
 
-The centre strip holds, from top to bottom:
+Each buffer has three rows. The sink stack, its degeneration and the booster M2 sit next to the band, the booster load xd2 and the booster source xmp in the middle, and the deep n-well with the p-wells of M1 and xd1 at the outer edge.
 
-- R1 of both pairs, ten units in a row (dummy, A, B, B, A, A, B, B, A, dummy). Each pair's R1 is two units in series by two in parallel, of the same size as the units of the replica in the bias block.
-- M3 of both pairs in two rows mirrored about the band, the fingers interleaved A, B, B, A one by one about the same centre, with the letters swapped in the lower row.
-- Rs of both pairs, two rows of six units (dummy, A, B, B, A, dummy), two in series by two in parallel like R1.
+The centre strip is mirrored about the band, with the letters of the two pairs swapped in the lower half. Outward from the band it holds:
 
-The dummy resistors have both ends on vdd, so LVS drops them. Each x route runs on metal 4 from the M1 drain bus to its pair's line in the strip, and the two routes of a pair are alike in length and layer.
+- the cascodes xmc3 of both pairs in two rows of 20 fingers, interleaved A, B, B, A finger by finger about the centre. Their gates face the band and share one pcas bus, which lies under the pcas line of the band.
+- the source and drain buses of the cascodes and of M3, with an n-tap across them.
+- M3 of both pairs in two rows of 24 fingers, interleaved in the same way about the same centre.
+- R1 of both pairs in the upper half, ten units in a row (dummy, A, B, B, A, A, B, B, A, dummy), and Rs of both pairs in the lower half, two rows of six units (dummy, A, B, B, A, dummy). Each is two units in series by two in parallel, of the same size as the units of the replicas in the bias block.
+
+The 22 by 22 um MIM capacitor Cs of comb1a lies over M3 and R1 in the upper half, and that of comb1b over M3 and Rs in the lower half, as its mirror image. The metal 3 plate of each is tied to the substrate ring at the outer edge (vss), and metal 4 joins its top plate to the src link of its pair. The dummy resistors have both ends on vdd, so LVS drops them.
+
+Links on metal 3 cross the band in the middle of the strip and join the two halves of d3, src, ia and ib of each pair. Other metal 3 must keep 1.34 um from a MIM capacitor, so the rest runs on three metal 3 tracks at each side of the strip, clear of the plates. xa takes the inner tracks and xb the middle ones, and the outer tracks carry src from the lower M3 row to Rs. Each x route runs on metal 4 from the M1 drain bus to its pair's track, and the two routes of a pair are alike in length and layer.
 
 Wells
 -----
 
-Each M1 sits in an isolated p-well tied to its own input, and each xd1 in one tied to its own mid. The p-wells of one buffer share a deep n-well held at vdd by its n-well ring, with an n-well wall between them. The n-wells of the strip's pfets and resistors join the rings of the four deep n-wells. A substrate tap ring at vss surrounds the core. Magic extracts the junctions of the p-wells with the deep n-well, so the schematic carries no estimate of them.
+Each M1 sits in an isolated p-well tied to its own input, and each xd1 in one tied to its own mid. The p-wells of one buffer share a deep n-well held at vdd by its n-well ring, with an n-well wall between them. One n-well holds the whole strip. It joins the rings of the four deep n-wells and the n-wells of the four booster sources. A substrate tap ring at vss surrounds the core. Magic extracts the junctions of the p-wells with the deep n-well, so the schematic carries no estimate of them.
+
+Every p-diffusion must lie within 15 um of an n-tap. The strip's n-taps run along both of its sides and across the bus zone of each half, where the tap has li only, under the metal 1 of the fingers.
 
 Ports
 -----
 
-Every port of ``circuits/core.sp`` is labelled on metal in the top cell: in1 to in4 and boost1 to boost4 on metal 3, gate1 to gate4 on metal 2, nsink, ncas, pboost and vdd on metal 4, ia and ib on metal 3 and vss on metal 1. The inner nets xa and xb are labelled on metal 3, so that benches of the whole circuit can probe x of each pair on the extracted netlist.
+Every port of ``circuits/core.sp`` is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Layer
+   * - in1 to in4, boost1 to boost4, ia, ib
+     - metal 3
+   * - gate1 to gate4
+     - metal 2
+   * - nsink, ncas, pboost, pcas, vdd
+     - metal 4
+   * - vss
+     - metal 1
+
+The inner nets xa and xb are labelled on metal 3, so that benches of the whole circuit can probe x of each pair on the extracted netlist.
 
 Sign-off
 --------
 
-``signoff run signoff/core.toml`` of 2026-12-20 gives the figures below. The core's own row runs the core with the photodiodes, the clamps, the bias block and the second combiner around it.
+``signoff run signoff/core.toml`` of 2026-12-21 ended SIGNOFF PASS with the figures below. The core's own row runs the core with the photodiodes, the clamps, the bias block and the second combiner around it.
 
 .. list-table::
    :header-rows: 1
@@ -43,14 +66,14 @@ Sign-off
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - LVS
-     - 50 devices and 19 ports match
+     - 54 devices and 20 ports match
    * - Area
-     - 6412 um2, 85.9 by 74.7 um
+     - 8484 um2, 105.0 by 80.8 um
    * - Extracted wiring
-     - 1144 fF in all; xa 54.9 fF and xb 55.7 fF, each input 41.7 fF, ia 34.6 fF and ib 37.8 fF
+     - 1834 fF in all; xa 72.1 fF and xb 73.7 fF, each input 43.6 to 43.8 fF, ia 48.9 fF and ib 50.1 fF
    * - Bandwidth from each input to its pair's output current (row core_bw, at least 220 MHz)
-     - 269 MHz at ss_hot, 377 MHz at most
+     - 238 MHz at ss_hot, 321 MHz at most
    * - Layout fault: one M3a gate finger contacted to xb
-     - caught by LVS, seven pfet_01v8_lvt in the layout against six in the schematic
+     - caught by LVS, three pfet_01v8_lvt in the layout against two in the schematic
 
-The 220 MHz limit of the core's row comes from the chain's budget. At ss_hot the whole input gives 151 MHz and the core 269 MHz, so the stages after the core (the sum node on R4 and the balun) act as one pole near 180 MHz when the two are added as the squares of their time constants. With that pole, the core must hold 220 MHz for the chain to reach the 140 MHz of the specification.
+The 220 MHz limit of the core's row comes from the chain's budget. In the runs of 2026-12-20, before the cascodes, the whole input gave 151 MHz at ss_hot and the core 269 MHz, so the stages after the core (the sum node on R4 and the balun) act as one pole near 180 MHz when the two are added as the squares of their time constants. With that pole, the core must hold 220 MHz for the chain to reach the 140 MHz of the specification.

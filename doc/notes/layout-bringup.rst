@@ -1,7 +1,7 @@
 Layout bring-up of the core
 ===========================
 
-The drawing functions of ``layout/core.py`` were first brought up on a small test cell, then on one buffer alone, then on the whole core, each time with DRC in the kit's KLayout deck and Magic's full rules and with LVS. The failures met on the way and their fixes follow.
+The drawing functions of ``layout/core.py`` were first brought up on a small test cell, then on one buffer alone, then on the whole core, each time with DRC in the kit's KLayout deck and Magic's full rules and with LVS. The cascodes and the capacitors Cs were added to the whole core later. The failures met on the way and their fixes follow.
 
 .. list-table::
    :header-rows: 1
@@ -36,3 +36,15 @@ The drawing functions of ``layout/core.py`` were first brought up on a small tes
    * - whole core
      - xb carried 59.6 fF against 55.4 fF on xa, because both of its legs crossed the bias band.
      - xb was routed again, and the two carry 55.7 and 54.9 fF.
+   * - cascodes and Cs
+     - The link of d3b lands on a bus of each row where the two rows' buses lie next to each other, and its via pads came 0.13 um apart on metal 2.
+     - The two pads are joined in metal 2.
+   * - cascodes and Cs
+     - The metal 4 over the top plate of Cs came 0.3 um from a vdd rail, where metal 4 wider than 3 um needs 0.4 um.
+     - The metal 4 stops 1 um short of the rail's centre line.
+   * - cascodes and Cs
+     - The middle of the M3 and cascode rows lay 15 um from the strip's n-taps, beyond the latch-up distance of Magic's rules (LU.3).
+     - An n-tap runs across the bus zone of each half, with li only so that it passes under the fingers' metal 1.
+   * - cascodes and Cs
+     - The contacts of that n-tap came within 0.17 um of those of the side taps.
+     - Its diffusion stops at the side taps, and only its li runs on over them.

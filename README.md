@@ -20,7 +20,7 @@ The four RGC buffers and the two first combiners form the core (`circuits/core.s
 
 ![The drawn core](doc/core.png)
 
-The core measures 85.9 by 74.7 um (6412 um2, `signoff run signoff/core.toml` of 2026-12-20). `doc/layout.rst` describes its floorplan.
+The core measures 105.0 by 80.8 um (8484 um2, `signoff run signoff/core.toml` of 2026-12-21). `doc/layout.rst` describes its floorplan.
 
 ## Ports
 
