@@ -14,7 +14,7 @@ MC = dict(model="nfet", w=80, l=0.5, nf=8)          # xmc, sink cascode
 MS = dict(model="nfet", w=80, l=1.0, nf=8)          # xms, sink
 RD = dict(w=4, l=4.1)                               # xrd, sink degeneration
 M3 = dict(model="pfet_lvt", w=240, l=0.35, nf=24)   # xm3 of each comb1
-MC3 = dict(model="pfet", w=200, l=0.35, nf=20)      # xmc3, the cascode under m3
+MC3 = dict(model="pfet", w=160, l=0.35, nf=16)      # xmc3, the cascode under m3
 R1 = dict(w=2, l=5.53)                              # one of the four units of r1
 RS = dict(w=4, l=1.15)                              # one of the four units of rs
 CS = dict(w=22, l=22)                               # xcs, mim capacitor from src to vss
