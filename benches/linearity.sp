@@ -12,11 +12,40 @@ xpd2 in2 j2 cat photodiode
 xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
 
-* amplitudes are set by alter before each run
-ipd1 cat j1 PULSE(0 0 20n 2n 2n 1.8n 1u)
-ipd2 cat j2 PULSE(0 0 20n 2n 2n 1.8n 1u)
-ipd3 cat j3 PULSE(0 0 20n 2n 2n 1.8n 1u)
-ipd4 cat j4 PULSE(0 0 20n 2n 2n 1.8n 1u)
+* one pulse every 25 ns from 20 ns, the schedule of the loop below
+* input 1 alone
+ipd1s10 cat j1 PULSE(0 10u 20n 2n 2n 1.8n 1u)
+ipd1s20 cat j1 PULSE(0 20u 45n 2n 2n 1.8n 1u)
+ipd1s30 cat j1 PULSE(0 30u 70n 2n 2n 1.8n 1u)
+ipd1s40 cat j1 PULSE(0 40u 95n 2n 2n 1.8n 1u)
+ipd1s50 cat j1 PULSE(0 50u 120n 2n 2n 1.8n 1u)
+ipd1s60 cat j1 PULSE(0 60u 145n 2n 2n 1.8n 1u)
+
+* the same totals shared equally by all four inputs
+ipd1a10 cat j1 PULSE(0 2.5u 170n 2n 2n 1.8n 1u)
+ipd2a10 cat j2 PULSE(0 2.5u 170n 2n 2n 1.8n 1u)
+ipd3a10 cat j3 PULSE(0 2.5u 170n 2n 2n 1.8n 1u)
+ipd4a10 cat j4 PULSE(0 2.5u 170n 2n 2n 1.8n 1u)
+ipd1a20 cat j1 PULSE(0 5u 195n 2n 2n 1.8n 1u)
+ipd2a20 cat j2 PULSE(0 5u 195n 2n 2n 1.8n 1u)
+ipd3a20 cat j3 PULSE(0 5u 195n 2n 2n 1.8n 1u)
+ipd4a20 cat j4 PULSE(0 5u 195n 2n 2n 1.8n 1u)
+ipd1a30 cat j1 PULSE(0 7.5u 220n 2n 2n 1.8n 1u)
+ipd2a30 cat j2 PULSE(0 7.5u 220n 2n 2n 1.8n 1u)
+ipd3a30 cat j3 PULSE(0 7.5u 220n 2n 2n 1.8n 1u)
+ipd4a30 cat j4 PULSE(0 7.5u 220n 2n 2n 1.8n 1u)
+ipd1a40 cat j1 PULSE(0 10u 245n 2n 2n 1.8n 1u)
+ipd2a40 cat j2 PULSE(0 10u 245n 2n 2n 1.8n 1u)
+ipd3a40 cat j3 PULSE(0 10u 245n 2n 2n 1.8n 1u)
+ipd4a40 cat j4 PULSE(0 10u 245n 2n 2n 1.8n 1u)
+ipd1a50 cat j1 PULSE(0 12.5u 270n 2n 2n 1.8n 1u)
+ipd2a50 cat j2 PULSE(0 12.5u 270n 2n 2n 1.8n 1u)
+ipd3a50 cat j3 PULSE(0 12.5u 270n 2n 2n 1.8n 1u)
+ipd4a50 cat j4 PULSE(0 12.5u 270n 2n 2n 1.8n 1u)
+ipd1a60 cat j1 PULSE(0 15u 295n 2n 2n 1.8n 1u)
+ipd2a60 cat j2 PULSE(0 15u 295n 2n 2n 1.8n 1u)
+ipd3a60 cat j3 PULSE(0 15u 295n 2n 2n 1.8n 1u)
+ipd4a60 cat j4 PULSE(0 15u 295n 2n 2n 1.8n 1u)
 
 xdut in1 in2 in3 in4 outp outn vdd 0 tica
 xload outp outn vdd 0 comparator_load
@@ -28,67 +57,91 @@ save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(xdut.xbalun.tail)
 save @m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id]
 
+* the edges take 2 ns, so a 50 ps step holds every peak to 0.01 %
+tran 50p 320n 0 50p
+
+* operating point
+* a failed op falls back to a short transient that leaves the 8 us low-pass unsettled
+meas tran op_sum find v(xdut.sum) at=0
+meas tran op_ref find v(xdut.ref) at=0
+if abs(op_ref - op_sum) > 1m
+  echo "error: no dc operating point, ref is off sum by more than 1 mV"
+  quit 1
+end
+
 * peaks file
 * each row holds the level before the pulse and the extremes after it, and the post script takes the signed peak
 echo "# case total_ua base_v top_v bottom_v" > linearity_peaks.txt
+let diff = v(outp) - v(outn)
+let points = length(time)
+let gap = 25n
+let pulse_start = 20n
+meas tran first_base avg diff from=18n to=20n
+let single = 1
 
-* input 1 alone
-* 60 uA must run last, because the headroom checks below read its plot
-foreach ua 10 20 30 40 50 60
-  destroy all
-  let amp = $ua * 1u
-  alter @ipd1[pulse] = [ 0 $&amp 20n 2n 2n 1.8n 1u ]
-  tran 10p 80n
-  meas tran op_sum find v(xdut.sum) at=0
-  meas tran op_ref find v(xdut.ref) at=0
-  if abs(op_ref - op_sum) > 1m
-    echo "error: no dc operating point, ref is off sum by more than 1 mV"
-    quit 1
+foreach case single shared
+  foreach ua 10 20 30 40 50 60
+    let base_start = pulse_start - 2n
+    let settle_start = pulse_start - 6n
+    let settle_end = pulse_start - 4n
+    let pulse_end = pulse_start + gap - 2n
+    meas tran base avg diff from=$&base_start to=$&pulse_start
+    meas tran settle avg diff from=$&settle_start to=$&settle_end
+    meas tran top max diff from=$&pulse_start to=$&pulse_end
+    meas tran bottom min diff from=$&pulse_start to=$&pulse_end
+
+    * the tail of the pulse before must have died, to 2 uV or 0.005 % of the smallest peak
+    let drift_uv = 1e6 * abs(base - settle)
+    if drift_uv > 2
+      echo "error: the output still moves by $&drift_uv uV before the $case $ua uA pulse"
+      quit 1
+    end
+
+    * the low-pass keeps about 0.05 % of each peak for microseconds, so the level before a pulse
+    * sinks below the first baseline by up to 1 mV, and every peak is taken from its own
+    let shift_mv = 1e3 * (base - first_base)
+    if abs(shift_mv) > 2
+      echo "error: the level before the $case $ua uA pulse is $&shift_mv mV off the first baseline"
+      quit 1
+    end
+
+    echo "$case $ua $&base $&top $&bottom" >> linearity_peaks.txt
+
+    * waveform of each single pulse, moved to start at 20 ns as in the datasheet's plot
+    if single
+      let first = floor(mean(time lt base_start) * points + 0.5)
+      let last = floor(mean(time le pulse_end) * points + 0.5) - 1
+      let pulse_time = time[first, last] - pulse_start + 20n
+      let pulse_diff = diff[first, last]
+      setscale pulse_diff pulse_time
+      wrdata pulse_{$ua}ua.txt pulse_diff
+    end
+
+    let pulse_start = pulse_start + gap
   end
-  let diff = v(outp) - v(outn)
-  meas tran base avg diff from=18n to=20n
-  meas tran top max diff from=20n to=80n
-  meas tran bottom min diff from=20n to=80n
-  echo "single $ua $&base $&top $&bottom" >> linearity_peaks.txt
-  wrdata pulse_{$ua}ua.txt diff
+  let single = 0
 end
 
-* balun headroom at the output peak of the 60 uA run
-meas tran peak_time max_at diff from=20n to=80n
-meas tran sum_v find v(xdut.sum) at=peak_time
-meas tran tail_vds find v(xdut.xbalun.tail) at=peak_time
-meas tran tail_vdsat find @m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8[vdsat] at=peak_time
+* balun headroom at the output peak of the 60 uA pulse on input 1
+let single_60 = 145n
+let single_60_end = single_60 + gap - 2n
+let single_60_base = single_60 - 2n
+meas tran peak_at max_at diff from=$&single_60 to=$&single_60_end
+meas tran sum_v find v(xdut.sum) at=peak_at
+meas tran tail_vds find v(xdut.xbalun.tail) at=peak_at
+meas tran tail_vdsat find @m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8[vdsat] at=peak_at
 let tail_margin_v = tail_vds - tail_vdsat
+
+* peak time as in a run of the pulse alone, which starts it at 20 ns
+let peak_time = peak_at - single_60 + 20n
 
 * clamp current, and its share of the 60 uA pulse
 let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
-meas tran clamp_rest avg clamp_current from=18n to=20n
-meas tran clamp_peak max clamp_current from=20n to=80n
+meas tran clamp_rest avg clamp_current from=$&single_60_base to=$&single_60
+meas tran clamp_peak max clamp_current from=$&single_60 to=$&single_60_end
 let clamp_rest_ua = 1e6 * clamp_rest
 let clamp_peak_ua = 1e6 * clamp_peak
 let clamp_share_pct = 100 * (clamp_peak - clamp_rest) / 60u
-print sum_v tail_margin_v clamp_peak_ua clamp_rest_ua clamp_share_pct
-
-* the same totals shared equally by all four inputs
-foreach ua 10 20 30 40 50 60
-  destroy all
-  let amp = $ua * 0.25u
-  alter @ipd1[pulse] = [ 0 $&amp 20n 2n 2n 1.8n 1u ]
-  alter @ipd2[pulse] = [ 0 $&amp 20n 2n 2n 1.8n 1u ]
-  alter @ipd3[pulse] = [ 0 $&amp 20n 2n 2n 1.8n 1u ]
-  alter @ipd4[pulse] = [ 0 $&amp 20n 2n 2n 1.8n 1u ]
-  tran 10p 80n
-  meas tran op_sum find v(xdut.sum) at=0
-  meas tran op_ref find v(xdut.ref) at=0
-  if abs(op_ref - op_sum) > 1m
-    echo "error: no dc operating point, ref is off sum by more than 1 mV"
-    quit 1
-  end
-  let diff = v(outp) - v(outn)
-  meas tran base avg diff from=18n to=20n
-  meas tran top max diff from=20n to=80n
-  meas tran bottom min diff from=20n to=80n
-  echo "shared $ua $&base $&top $&bottom" >> linearity_peaks.txt
-end
+print peak_time sum_v tail_margin_v clamp_peak_ua clamp_rest_ua clamp_share_pct
 .endc
 .end
