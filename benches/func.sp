@@ -12,12 +12,12 @@ xpd2 in2 j2 cat photodiode
 xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
 
-* 5 uA on every input at 20 ns, then 20 uA on input 1 alone at 120 ns
+* 5 uA on every input at 20 ns, then 20 uA on input 1 alone at 45 ns
 ipd1a cat j1 PULSE(0 5u 20n 2n 2n 1.8n 1u)
 ipd2 cat j2 PULSE(0 5u 20n 2n 2n 1.8n 1u)
 ipd3 cat j3 PULSE(0 5u 20n 2n 2n 1.8n 1u)
 ipd4 cat j4 PULSE(0 5u 20n 2n 2n 1.8n 1u)
-ipd1b cat j1 PULSE(0 20u 120n 2n 2n 1.8n 1u)
+ipd1b cat j1 PULSE(0 20u 45n 2n 2n 1.8n 1u)
 
 xdut in1 in2 in3 in4 outp outn vdd 0 tica
 xload outp outn vdd 0 comparator_load
@@ -26,7 +26,9 @@ xload outp outn vdd 0 comparator_load
 
 .control
 save v(outp) v(outn) v(xdut.sum) v(xdut.ref)
-tran 10p 200n
+
+* the edges take 2 ns, so a 50 ps step holds each peak to 0.01 %
+tran 50p 70n 0 50p
 
 * operating point
 * a failed op falls back to a short transient that leaves the 8 us low-pass unsettled
@@ -40,11 +42,27 @@ end
 * excursions from the level before each pulse
 let diff = v(outp) - v(outn)
 meas tran base_a avg diff from=18n to=20n
-meas tran top_a max diff from=20n to=100n
-meas tran bottom_a min diff from=20n to=100n
-meas tran base_b avg diff from=118n to=120n
-meas tran top_b max diff from=120n to=200n
-meas tran bottom_b min diff from=120n to=200n
+meas tran top_a max diff from=20n to=43n
+meas tran bottom_a min diff from=20n to=43n
+meas tran settle_b avg diff from=39n to=41n
+meas tran base_b avg diff from=43n to=45n
+meas tran top_b max diff from=45n to=68n
+meas tran bottom_b min diff from=45n to=68n
+
+* the tail of the first pulse must have died, to 2 uV or 0.002 % of either peak
+let drift_uv = 1e6 * abs(base_b - settle_b)
+if drift_uv > 2
+  echo "error: the output still moves by $&drift_uv uV before the input 1 pulse"
+  quit 1
+end
+
+* the low-pass keeps about 0.05 % of the first peak for microseconds, so the second is taken from its own level
+let shift_mv = 1e3 * (base_b - base_a)
+if abs(shift_mv) > 2
+  echo "error: the level before the input 1 pulse is $&shift_mv mV off the first baseline"
+  quit 1
+end
+
 let rise_a = top_a - base_a
 let rise_b = top_b - base_b
 let fall_a = base_a - bottom_a

@@ -23,7 +23,9 @@ xload outp outn vdd 0 comparator_load
 .control
 save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(xdut.nsink) v(in1)
 save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id]
-tran 10p 150n
+
+* the edges take 2 ns, and the recovery after them is slow, so a 50 ps step is enough
+tran 50p 150n 0 50p
 
 * operating point
 * a failed op falls back to a short transient that leaves the 8 us low-pass unsettled
