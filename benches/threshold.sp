@@ -11,8 +11,15 @@ xpd2 in2 j2 cat photodiode
 xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
 
-* the amplitude is set by alter before each run
-ipd1 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
+* amplitudes and delays are set by alter before each run
+ipd1p1 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
+ipd1p2 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
+ipd1p3 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
+ipd1p4 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
+ipd1p5 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
+ipd1p6 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
+ipd1p7 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
+ipd1p8 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
 
 xdut in1 in2 in3 in4 outp outn vdd 0 tica
 xload outp outn vdd 0 comparator_load
@@ -20,54 +27,97 @@ xload outp outn vdd 0 comparator_load
 .option reltol=1e-4
 
 .control
-save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id]
-op
+save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id] v(in1)
 set keep = $curplot
+let gap = 15n
 
-* bisection on a log scale between 100 uA and 3 mA, which must bracket the threshold
-let low = 100e-6
-let high = 3e-3
-let amp = 0
-let share_low = 1
-let share_high = 0
-foreach end low high
-  let {$keep}.amp = {$keep}.{$end}
-  let amp = {$keep}.amp
-  alter @ipd1[pulse] = [ 0 $&amp 1n 2n 2n 1.8n 1u ]
-  tran 10p 12n
-  let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
-  meas tran clamp_peak max clamp_current from=1n to=12n
-  let share = clamp_peak / {$keep}.amp
-  let pulse_ua = 1e6 * {$keep}.amp
-  echo "clamp at $&pulse_ua uA: $&share of the pulse"
-  let {$keep}.share_{$end} = share
-end
-setplot $keep
-if share_low ge 0.1 or share_high lt 0.1
-  echo "error: the clamp threshold is not between 100 uA and 3 mA"
-  quit 1
+* two ladders of eight pulses in one run each, the first from 100 uA to 3 mA, which must bracket the
+* threshold, and the second inside the step of the first that crosses it
+let amps = vector(8)
+let shares = vector(8)
+let k = 0
+while k < 8
+  let amps[k] = 100u * 30^(k / 7)
+  let k = k + 1
 end
 
-* 8 halvings of a 30:1 range leave the threshold within 1.3 %
-foreach step 1 2 3 4 5 6 7 8
-  let {$keep}.amp = sqrt({$keep}.low * {$keep}.high)
-  let amp = {$keep}.amp
-  alter @ipd1[pulse] = [ 0 $&amp 1n 2n 2n 1.8n 1u ]
-  tran 10p 12n
+foreach ladder 1 2
+  foreach n 1 2 3 4 5 6 7 8
+    let k = $n - 1
+    let amp = {$keep}.amps[k]
+    let start = 1n + k * {$keep}.gap
+    alter @ipd1p{$n}[pulse] = [ 0 $&amp $&start 2n 2n 1.8n 1u ]
+  end
+
+  * the edges take 2 ns, and a 100 ps step moves the threshold by less than 0.01 % from a 50 ps one
+  tran 100p 121n 0 100p
+
   let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
-  meas tran clamp_peak max clamp_current from=1n to=12n
-  let share = clamp_peak / {$keep}.amp
-  let pulse_ua = 1e6 * {$keep}.amp
-  echo "clamp at $&pulse_ua uA: $&share of the pulse"
-  if share < 0.1
-    let {$keep}.low = {$keep}.amp
-  else
-    let {$keep}.high = {$keep}.amp
+  meas tran in_first avg v(in1) from=0.5n to=1n
+  foreach n 1 2 3 4 5 6 7 8
+    let k = $n - 1
+    let start = 1n + k * {$keep}.gap
+    let base_start = start - 0.5n
+    let peak_end = start + 11n
+    meas tran clamp_peak max clamp_current from=$&start to=$&peak_end
+
+    * the input must be back at rest, to 0.1 mV against the several hundred millivolts that it rises by
+    meas tran in_base avg v(in1) from=$&base_start to=$&start
+    let in_shift_uv = 1e6 * (in_base - in_first)
+    if abs(in_shift_uv) > 100
+      echo "error: input 1 is $&in_shift_uv uV off its rest level before pulse $n of ladder $ladder"
+      quit 1
+    end
+
+    let share = clamp_peak / {$keep}.amps[k]
+    let pulse_ua = 1e6 * {$keep}.amps[k]
+    echo "clamp at $&pulse_ua uA: $&share of the pulse"
+    let {$keep}.shares[k] = share
+  end
+  setplot $keep
+
+  * the step of the first ladder that crosses a tenth, divided in nine
+  if $ladder eq 1
+    if shares[0] ge 0.1 or shares[7] lt 0.1
+      echo "error: the clamp threshold is not between 100 uA and 3 mA"
+      quit 1
+    end
+    let cross = 7
+    foreach n 6 5 4 3 2 1
+      if shares[$n] ge 0.1
+        let cross = $n
+      end
+    end
+    let low = amps[cross - 1]
+    let share_low = shares[cross - 1]
+    let high = amps[cross]
+    let share_high = shares[cross]
+    let k = 0
+    while k < 8
+      let amps[k] = low * (high / low)^((k + 1) / 9)
+      let k = k + 1
+    end
   end
 end
 
-setplot $keep
-let clamp_ua = 1e6 * sqrt(low * high)
+* the two pulses on either side of a tenth, interpolated on log scales
+foreach n 0 1 2 3 4 5 6 7
+  if shares[$n] lt 0.1
+    let low = amps[$n]
+    let share_low = shares[$n]
+  end
+end
+foreach n 7 6 5 4 3 2 1 0
+  if shares[$n] ge 0.1
+    let high = amps[$n]
+    let share_high = shares[$n]
+  end
+end
+if low ge high
+  echo "error: the clamp's share does not rise with the pulse"
+  quit 1
+end
+let clamp_ua = 1e6 * low * (high / low)^(ln(0.1 / share_low) / ln(share_high / share_low))
 print clamp_ua
 .endc
 .end

@@ -244,9 +244,12 @@ Clamp threshold
 ---------------
 
 The clamp threshold is the peak of a bench pulse on one input at which the clamp's peak current reaches a tenth
-of that peak. ``benches/threshold.sp`` finds it on input 1 by bisection on a log scale between 100 uA and 3 mA,
-to within 1.3 %. Its row holds it above 250 uA, the largest amplitude at which the model is held to the
-transistors. The values below are those of the release run.
+of that peak. ``benches/threshold.sp`` finds it on input 1 with two transients of eight pulses each, the first
+from 100 uA to 3 mA in equal steps on a log scale and the second inside the step that crosses a tenth, and
+interpolates between the two pulses on either side on log scales. The release run used a bisection over the
+same range, to within 1.3 %, which the present bench meets to within 0.6 % at the five corners on the
+schematic and at tt and ss_hot on the extracted core. Its row holds it above 250 uA, the largest amplitude at
+which the model is held to the transistors. The values below are those of the release run.
 
 .. list-table::
    :header-rows: 1

@@ -93,7 +93,7 @@ make test    # the test command: pytest, then signoff run on every configuration
 | func | signed peaks and combine_pct |
 | stability | pm_deg of the four booster loops and the replica loop, peak return ratio of the reference loop (post script `benches/stability.py`) |
 | startup | ratio, reference current and nsink after a supply ramp |
-| threshold | clamp_ua, the clamp threshold of input 1 by bisection |
+| threshold | clamp_ua, the clamp threshold of input 1 from two ladders of pulses |
 | model | err_db, the command bench `model/fit.py`: it fits the channel model from runs of the blocks at the corner (`model/decks/`), writes `params.json` and holds the model's pulse peaks to the transistors' (`doc/model.rst`) |
 
 The ac, noise, linearity and overload benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder).
