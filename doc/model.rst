@@ -57,7 +57,8 @@ benches (the extracted core, the other blocks as schematics).
      - output noise from 1 MHz to 1 GHz over :math:`G`, over :math:`\sqrt{\pi f_p/2}`
    * - :math:`L`, :math:`k`
      - operating points of each input at dc currents from 0 to 300 uA through bias, core, clamps, second
-       combiner, balun and comparator load, with ref held at the rest level of sum (``chain.sp``)
+       combiner, balun and comparator load, with ref held at the rest level of sum and each operating point
+       started from the rest levels of ``small.sp`` (``chain.sp``)
      - least squares of :math:`f` against the rise of the static output, with the slope at rest as the linear
        output
 
@@ -66,7 +67,9 @@ full swing, so the signal path is fitted without it, and the model row then chec
 pulses alone up to 250 uA. A keeper that engages early clips the transistors' pulses but not the model's.
 
 The same fit then runs ``pulse.sp``, the transistor pulse bench: 10, 30 and 60 uA, and 120 and 250 uA between
-the linear range and the clamp level, on each input in turn. It prints ``err_db``, the largest gap in dB between
+the linear range and the clamp level, on each input in turn. Each input has one transient with its five pulses
+25 ns apart, the largest first, and each peak is taken from the level just before its pulse, because the low-pass
+keeps a little of every pulse. It prints ``err_db``, the largest gap in dB between
 the model's peak and the transistors', and exits non-zero when a run or a fit fails. The row ``clamp_threshold``
 keeps the clamp level above 250 uA at every corner.
 

@@ -25,6 +25,10 @@ CHAIN_UA = (0, 2, 5, 10, 20, 40, 60, 80, 100, 120, 140, 160, 180, 200, 225, 250,
 
 REFERENCE_HZ = 10e6
 
+# nets of the static sweep whose rest levels the small run prints
+REST_NETS = ("nsink", "ncas", "pboost", "ntail", "vkeep", "vclamp", "loop", "cgm", "boost1", "boost2", "boost3",
+             "boost4", "ia", "ib", "sum", "in1", "in2", "in3", "in4", "outp", "outn")
+
 
 class FitError(Exception):
     pass
@@ -156,6 +160,19 @@ def worst_gap(pairs):
     return worst
 
 
+def pulse_sources():
+    """an idle photocurrent source for each input and amplitude, named as the pulse deck alters them"""
+    return "\n".join(f"ipd{n}a{a} cat j{n} PULSE(0 0 1n 2n 2n 1.8n 1u)" for n in INPUTS for a in AMPLITUDES_UA)
+
+
+def nodesets(small):
+    """.nodeset lines of the static sweep from the rest levels that the small run printed"""
+    missing = [net for net in REST_NETS if f"rest_{net}" not in small]
+    if missing:
+        raise FitError(f"small simulation printed no rest level of {', '.join(missing)}")
+    return "\n".join(f".nodeset v({net})={small['rest_' + net]:.10g}" for net in REST_NETS)
+
+
 def read_peaks(path):
     """transistor pulse peaks keyed by (input, amplitude)"""
     peaks = {}
@@ -178,7 +195,8 @@ def fit(folder, header, netlist):
     onoise = read_columns(folder / "onoise.txt")
 
     # output limit
-    values.update(SUM_V=small["sum_v"], CHAIN_UA=" ".join(str(current) for current in CHAIN_UA))
+    values.update(SUM_V=small["sum_v"], CHAIN_UA=" ".join(str(current) for current in CHAIN_UA),
+                  NODESETS=nodesets(small))
     simulate("chain", folder, values)
 
     channels = {}
@@ -193,8 +211,9 @@ def fit(folder, header, netlist):
     params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "channels": channels}
     (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
 
-    # transistor pulse peaks
-    values["AMPLITUDES_UA"] = " ".join(str(a) for a in AMPLITUDES_UA)
+    # transistor pulse peaks, largest first
+    values["AMPLITUDES_UA"] = " ".join(str(a) for a in sorted(AMPLITUDES_UA, reverse=True))
+    values["PULSE_SOURCES"] = pulse_sources()
     simulate("pulse", folder, values)
     peaks = read_peaks(folder / "pulse_peaks.txt")
     model = tica.load(folder / "params.json")

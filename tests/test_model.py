@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -160,6 +161,30 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(fit, "DECKS", decks)
     with pytest.raises(fit.FitError, match="failed"):
         fit.simulate("broken", tmp_path, {})
+
+
+def test_pulse_deck_has_one_idle_source_for_each_input_and_amplitude():
+    values = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "ROOT": ROOT,
+              "AMPLITUDES_UA": "250 10", "PULSE_SOURCES": fit.pulse_sources()}
+    deck = fit.render((fit.DECKS / "pulse.sp").read_text(), values)
+    sources = re.findall(r"^ipd(\d+)a(\d+) cat j(\d+) PULSE\(0 0 ", deck, re.MULTILINE)
+    expected = [(str(n), str(a), str(n)) for n in fit.INPUTS for a in fit.AMPLITUDES_UA]
+    assert sorted(sources) == sorted(expected)
+    assert "alter @ipd{$input}a{$ua}[pulse]" in deck
+
+
+def test_nodesets_carry_each_rest_level():
+    small = {f"rest_{net}": 0.5 + index / 64 for index, net in enumerate(fit.REST_NETS)}
+    lines = fit.nodesets(small).splitlines()
+    assert len(lines) == len(fit.REST_NETS)
+    assert lines[0] == ".nodeset v(nsink)=0.5"
+    assert lines[-1] == f".nodeset v(outn)={0.5 + (len(fit.REST_NETS) - 1) / 64:.10g}"
+
+
+def test_missing_rest_level_fails():
+    small = {f"rest_{net}": 1.0 for net in fit.REST_NETS if net != "sum"}
+    with pytest.raises(fit.FitError, match="sum"):
+        fit.nodesets(small)
 
 
 def test_deck_placeholder_without_value_fails():

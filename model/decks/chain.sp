@@ -25,6 +25,10 @@ iin2 0 in2 dc 0
 iin3 0 in3 dc 0
 iin4 0 in4 dc 0
 
+* every op starts from the rest levels of the whole circuit, because from zero the extracted core
+* needs gmin stepping at each current, which takes most of the time of the fit
+$NODESETS
+
 .control
 set num_threads=1
 

@@ -38,6 +38,16 @@ let sum_v = v(xdut.sum)
 echo "offset_mv = $&offset_mv"
 echo "sum_v = $&sum_v"
 
+* rest levels that the static sweep starts from
+foreach net nsink ncas pboost ntail vkeep vclamp loop cgm boost1 boost2 boost3 boost4 ia ib sum
+  let level = v(xdut.$net)
+  echo "rest_$net = $&level"
+end
+foreach net in1 in2 in3 in4 outp outn
+  let level = v($net)
+  echo "rest_$net = $&level"
+end
+
 * output noise density, the same for every input
 * the first noise run of a deck keeps its spectrum in plot noise1
 alter ipd1 acmag=1
