@@ -127,4 +127,4 @@ The last two apply a patch from `benches/variants/` to a copy of the work tree u
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet and `doc/model.rst` describes the channel model and its fit. `doc/faults.rst` lists the planted faults with their trials. `doc/design_review.rst` holds the review findings with the test or run that covers each. `doc/notes/` keeps one short note for each design failure met so far, with its cause and fix. `doc/layout.rst` describes the drawn core, `doc/crossings.rst` records the crossing runs and `doc/mismatch.rst` the attempts on the transimpedance spread.
+`doc/datasheet.rst` is the datasheet and `doc/model.rst` describes the channel model and its fit. `doc/faults.rst` lists the planted faults with their trials. `doc/design_review.rst` holds the review findings with the test or run that covers each. `doc/notes/` keeps one short note for each design failure met so far, with its cause and fix. `doc/layout.rst` describes the drawn core, `doc/crossings.rst` records the crossing runs and `doc/mismatch.rst` the attempts on the transimpedance spread. `doc/bench-time.rst` gives the CPU time of each bench, which `tools/bench_time.sh` measures.
