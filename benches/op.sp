@@ -36,7 +36,8 @@ print in_v boost_v x_v xb_v sum_v out_v tail_v
 let nsink_v = v(xdut.nsink)
 let ncas_v = v(xdut.ncas)
 let pboost_v = v(xdut.pboost)
-print nsink_v ncas_v pboost_v
+let pcas_v = v(xdut.pcas)
+print nsink_v ncas_v pboost_v pcas_v
 
 * headroom
 let pboost_vsd = v(vdd) - v(xdut.boost1)

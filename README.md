@@ -93,7 +93,7 @@ make test    # the test command: pytest, then signoff run on every configuration
 | func | signed peaks and combine_pct |
 | stability | pm_deg of the four booster loops and the replica loop, peak return ratio of the reference loop (post script `benches/stability.py`) |
 | startup | ratio, reference current and nsink after a supply ramp |
-| threshold | clamp_ua, the clamp threshold of input 1 by bisection |
+| threshold | clamp_ua, the clamp threshold of input 1 from two ladders of pulses |
 | one_cell | zt_four_db and bw_four_mhz with one cell on each input, zt_one_db and bw_one_mhz with the four cells in parallel on input 1, combining_bw_ratio of the two bandwidths |
 | model | err_db, the command bench `model/fit.py`: it fits the channel model from runs of the blocks at the corner (`model/decks/`), writes `params.json` and holds the model's pulse peaks to the transistors' (`doc/model.rst`) |
 
@@ -128,4 +128,4 @@ The last two apply a patch from `benches/variants/` to a copy of the work tree u
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet and `doc/model.rst` describes the channel model and its fit. `doc/faults.rst` lists the planted faults with their trials. `doc/design_review.rst` holds the review findings with the test or run that covers each. `doc/notes/` keeps one short note for each design failure met so far, with its cause and fix. `doc/layout.rst` describes the drawn core, `doc/crossings.rst` records the crossing runs and `doc/mismatch.rst` the attempts on the transimpedance spread.
+`doc/datasheet.rst` is the datasheet and `doc/model.rst` describes the channel model and its fit. `doc/faults.rst` lists the planted faults with their trials. `doc/design_review.rst` holds the review findings with the test or run that covers each. `doc/notes/` keeps one short note for each design failure met so far, with its cause and fix. `doc/layout.rst` describes the drawn core, `doc/crossings.rst` records the crossing runs and `doc/mismatch.rst` the attempts on the transimpedance spread. `doc/bench-time.rst` gives the CPU time of each bench, which `tools/bench_time.sh` measures.
