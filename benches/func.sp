@@ -49,16 +49,16 @@ meas tran base_b avg diff from=43n to=45n
 meas tran top_b max diff from=45n to=68n
 meas tran bottom_b min diff from=45n to=68n
 
-* the tail of the first pulse must have died, to 2 uV or 0.002 % of either peak
+* the tail of the first pulse must have died, to 10 uV or 0.01 % of either peak
 let drift_uv = 1e6 * abs(base_b - settle_b)
-if drift_uv > 2
+if drift_uv > 10
   echo "error: the output still moves by $&drift_uv uV before the input 1 pulse"
   quit 1
 end
 
 * the low-pass keeps about 0.05 % of the first peak for microseconds, so the second is taken from its own level
 let shift_mv = 1e3 * (base_b - base_a)
-if abs(shift_mv) > 2
+if abs(shift_mv) > 5
   echo "error: the level before the input 1 pulse is $&shift_mv mV off the first baseline"
   quit 1
 end

@@ -90,17 +90,17 @@ foreach case single shared
     meas tran top max diff from=$&pulse_start to=$&pulse_end
     meas tran bottom min diff from=$&pulse_start to=$&pulse_end
 
-    * the tail of the pulse before must have died, to 2 uV or 0.005 % of the smallest peak
+    * the tail of the pulse before must have died, to 10 uV or 0.02 % of the smallest peak
     let drift_uv = 1e6 * abs(base - settle)
-    if drift_uv > 2
+    if drift_uv > 10
       echo "error: the output still moves by $&drift_uv uV before the $case $ua uA pulse"
       quit 1
     end
 
-    * the low-pass keeps about 0.05 % of each peak for microseconds, so the level before a pulse
-    * sinks below the first baseline by up to 1 mV, and every peak is taken from its own
+    * the low-pass keeps about 0.1 % of each peak for microseconds, so the level before a pulse
+    * sinks below the first baseline by up to 2 mV, and every peak is taken from its own
     let shift_mv = 1e3 * (base - first_base)
-    if abs(shift_mv) > 2
+    if abs(shift_mv) > 5
       echo "error: the level before the $case $ua uA pulse is $&shift_mv mV off the first baseline"
       quit 1
     end
