@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and read a second time later. A third reading took the landed first cut, the crossings and the plan of the drawn core (DR14 to DR19). The reviewers worked concrete cases through it by hand and ran no circuit. The figures of the first cut in DR14 and DR15 come from its crossing runs. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it.
+The plan was reviewed before any circuit was designed, and read a second time later. A third reading took the landed first cut, the crossings and the plan of the drawn core (DR14 to DR19), and a fourth the plan for supply rejection past the specification (DR20 and DR21). The reviewers worked concrete cases through it by hand and ran no circuit. The figures of the first cut in DR14 and DR15 come from its crossing runs. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ The plan was reviewed before any circuit was designed, and read a second time la
      - blocks the sum level
      - R1 and Rs are drawn from units of the replica's own size, two in series by two in parallel, and comb1.sp is written with the same units.
      - Row x_level (levels bench), x of each pair against the replica's within 1 % at every corner on the extracted core.
+   * - DR20
+     - A cascode under M3 alone would leave sum on R4's 2.2 kohm instead of the 1.3 kohm that R4 and both M3 gave, so sum's pole falls to about 230 MHz at ss_hot (bandwidth near 136 MHz) and its swing at 60 uA grows from 0.2 to 0.33 V, for which no level of sum fits at 1.62 V.
+     - blocks bw and linearity
+     - R4 is 1.3 kohm, I3 about 0.45 mA, M3 240/0.35 with Rs of 200 ohm so that x keeps its room, and sum rests at 32/49 of vdd, which leaves M3 and the cascode about 0.48 V at 1.62 V. A 1.0 pF capacitor on M3's source wins back the bandwidth that the cascode's drain takes at sum. The keeper is twice as wide and still engages only past the balun's full swing.
+     - Rows bw, linearity, sum_level, clamp_share and model at every corner on the extracted core in the release run. M3 and cascode margins in ``make probes``.
+   * - DR21
+     - The replica loop's error amplifier reads an unfiltered divider tap of vdd, and the sinks follow it through the 53 kHz nsink filter, so between the low-pass corner and about 600 kHz sum follows vdd whatever the cascode does (about -2 dB at the output near 50 kHz). A sweep that starts at 100 kHz misses the worst of it.
+     - blocks psrr
+     - The tap is not filtered, because a 1 kHz corner on its 30 kohm needs about 5 nF. Instead the low-pass capacitor's bottom plate sits on 9/14 of vdd through a filter that matches nsink's, so the balun sees the loop's ripple on both inputs. The psrr sweep starts at 10 kHz.
+     - Row psrr at every corner, from 10 kHz (release run). The row stays open above 30 MHz, where the inputs' ripple sets it (supply rejection note).

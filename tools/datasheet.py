@@ -72,6 +72,7 @@ def read_run(run):
         "noise": read_corners(run, "noise", "noise_density_input1.txt"),
         "pulse": {ua: read_curve(Path(run) / "spec/linearity/tt" / f"pulse_{ua}ua.txt") for ua in AMPLITUDES_UA},
         "overload": read_corners(run, "overload", "overload.txt"),
+        "psrr": read_corners(run, "psrr", "psrr.txt"),
     }
 
 
@@ -138,6 +139,18 @@ def plot_noise(curves, run_name, path):
     save(fig, axes, path)
 
 
+def plot_psrr(curves, run_name, path):
+    fig, axes = figure("Differential output over a ripple on vdd, inputs dark", run_name)
+    for corner, (frequency, gain_db) in curves.items():
+        axes.semilogx(frequency, gain_db, label=corner)
+    axes.axhline(-20, color="0.3", linestyle="--", linewidth=1)
+    axes.set_xlim(1e4, 1e9)
+    axes.set_ylim(-50, 20)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output over ripple (dB)")
+    save(fig, axes, path)
+
+
 def plot_pulse(curves, run_name, path):
     fig, axes = figure("Pulse response at tt, input 1", run_name)
     for ua, (time, output) in curves.items():
@@ -186,7 +199,8 @@ def main(argv):
     plot_noise(data["noise"], args.run_name, args.out / "noise_density.png")
     plot_pulse(data["pulse"], args.run_name, args.out / "pulse.png")
     plot_overload(recovery, args.run_name, args.out / "overload.png")
-    print(f"zt.png, noise_density.png, pulse.png and overload.png in {args.out}")
+    plot_psrr(data["psrr"], args.run_name, args.out / "psrr.png")
+    print(f"zt.png, noise_density.png, pulse.png, overload.png and psrr.png in {args.out}")
     return 0
 
 

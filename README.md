@@ -1,6 +1,6 @@
 # Four-input transimpedance combining amplifier
 
-A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the photocurrents of four 2 pF avalanche-photodiode cells into one differential voltage at more than 70 dBOhm, without the bandwidth loss of one large cell, and drives the on-chip timing comparator. Each input has a regulated-cascode (RGC) current buffer and its own clamp. Pairs of buffers meet on the load resistor of a first combiner, a second combiner of the same kind joins the pairs, and a resistively loaded balun turns the sum into a differential output. The balun's other input is the sum's own DC level through an RC low-pass, so no reference voltage is needed and every offset ahead of the balun is removed. The supply is 1.62 to 1.98 V over -40 to 105 C.
+A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the photocurrents of four 2 pF avalanche-photodiode cells into one differential voltage at more than 70 dBOhm, without the bandwidth loss of one large cell, and drives the on-chip timing comparator. Each input has a regulated-cascode (RGC) current buffer and its own clamp. Pairs of buffers meet on the load resistor of a first combiner, whose cascoded transconductor feeds a second combiner that joins the pairs, and a resistively loaded balun turns the sum into a differential output. The balun's other input is the sum's own DC level through an RC low-pass, so no reference voltage is needed and every offset ahead of the balun is removed. The low-pass capacitor sits on a copy of the supply ripple that the bias loop puts on the sum, so the balun rejects it. The supply is 1.62 to 1.98 V over -40 to 105 C.
 
 ```
  in1 --+-- clamp
@@ -78,13 +78,16 @@ make gds     # draws the core into build/gds/core.gds
 make test    # the test command: pytest, then signoff run on every configuration in signoff/
 ```
 
+Every target sets itself up on a fresh clone. The first target that runs Python makes `build/venv` from `requirements.txt`, and the bench targets draw the core first when `build/gds/core.gds` is missing or older than `layout/core.py`.
+
 `make BENCH CORNER=ss_hot` runs one bench at one corner. The benches are plain ngspice decks in `benches/`. Each drives the inputs through `benches/photodiode.sp` (2 pF behind 50 ohm) and loads the outputs with `benches/comparator_load.sp`.
 
 | Bench | Figures |
 |---|---|
-| op | rest levels of the top-level nets and of x in both pairs, headroom of the booster source and M1, branch currents outside the core |
-| levels | clamp_rest_ua of each clamp, sum_err_pct of sum against 5/7 of vdd, x_err_pct of each pair against the replica, sink_margin_mv of the replica's sink and cascode |
+| op | rest levels of the top-level nets and of x in both pairs, the bias lines into the core, headroom of the booster source and M1, branch currents outside the core |
+| levels | clamp_rest_ua of each clamp, sum_err_pct of sum against 32/49 of vdd, x_err_pct of each pair against the replica, sink_margin_mv of the replica's sink and cascode |
 | ac | zt_db and bw_mhz of each input, zt_spread_db, booster gain and input impedance of input 1 |
+| psrr | psrr_db, the worst differential output over a ripple on vdd from 10 kHz to 1 GHz with the inputs dark, its frequency, and its value at 100 kHz, 1, 10 and 100 MHz |
 | noise | in_ua of each input, integrated contributions by block (post script `benches/noise.py`), a lone res_high_po against 4kT/R |
 | offset | vos_mv from a transient |
 | linearity | dev_pct for input 1 alone and for four inputs sharing, v(sum) and balun tail margin at the 60 uA peak, clamp current at rest and clamp_share_pct, the clamp's added current over 60 uA (post script `benches/linearity.py`) |
@@ -97,13 +100,13 @@ make test    # the test command: pytest, then signoff run on every configuration
 | one_cell | zt_four_db and bw_four_mhz with one cell on each input, zt_one_db and bw_one_mhz with the four cells in parallel on input 1, combining_bw_ratio of the two bandwidths |
 | model | err_db, the command bench `model/fit.py`: it fits the channel model from runs of the blocks at the corner (`model/decks/`), writes `params.json` and holds the model's pulse peaks to the transistors' (`doc/model.rst`) |
 
-The ac, noise, linearity and overload benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder).
+The ac, psrr, noise, linearity and overload benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder).
 
 Once the core is drawn, every bench above simulates its extracted netlist, in which the devices are renumbered. The benches therefore probe only the core's ports and the nets xa and xb, which are labelled in its top cell. The probes of devices inside the core are kept in the benches below, which are listed in `signoff/tica.toml` but feed no row. `signoff run` skips such benches, and `make probes CORNER=tt` runs them on the core's schematic.
 
 | Bench | Figures |
 |---|---|
-| op_devices | sink headroom of input 1, currents of M1, M2, the booster source and M3, gm of M1 and M2 |
+| op_devices | sink headroom of input 1, currents of M1, M2, the booster source and M3, the margins of M3 and its cascode over their saturation voltage, gm of M1 and M2 |
 | ac_devices | gm and gds of M3 in both pairs |
 | noise_devices | the noise bench with the core's contribution split into M1, booster, sink, R1, M3 and RS |
 | linearity_devices | M3 margins of both pairs at the output peak of a 60 uA pulse on input 1 |
@@ -121,8 +124,9 @@ The following targets are not part of `make test`.
 | `make walk` | `doc/walk_error.png` and `doc/walk_error.rst` from the model and clamp threshold of the last signoff run, named by `RUN_NAME` |
 | `make noise-nsink-short` | in_ua at tt, ss_hot and ff_cold with the nsink filter resistor of the bias block shorted, against the clean project |
 | `make stability-weak-load` | pm_deg of the four booster loops at tt, ss_hot and ff_cold with the booster load diodes at half width, against the clean project |
+| `make noise-attempts` | the three attempts on the noise stretch (`doc/notes/noise-stretch.rst`), each against the clean project: in_ua, zt_db and bw_mhz at every corner, p_mw at tt and the noise contributions by block at tt and ff_hot |
 
-The last two apply a patch from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout.
+The last three apply patches from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout.
 
 `tools/netlist_check.py`, run by pytest, holds every block in `circuits/` to kit devices only: no ideal source, controlled source, switch or resistor, every MOS with its junction areas, and every plain capacitor marked as a wire-load estimate. The same tests check that the corners reach both ends of the supply and temperature ranges, because kind models in signoff does not check either.
 
