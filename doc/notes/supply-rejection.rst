@@ -22,7 +22,7 @@ Fix
 
 Attempts
 --------
-Each step was run with ``signoff sim signoff/tica.toml psrr --schematic`` at the five corners on 2026-12-21. The figure is psrr_db, the worst from 10 kHz to 1 GHz.
+Each attempt is recorded in ``doc/notes/supply-rejection/``, and the psrr row names the three records. Each step was run with ``signoff sim signoff/tica.toml psrr --schematic`` at the five corners on 2026-12-21. The figure is psrr_db, the worst from 10 kHz to 1 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ Each step was run with ``signoff sim signoff/tica.toml psrr --schematic`` at the
      - -5.9
      - -7.0
 
-Step 1 took the low and middle frequencies to -13 to -20 dB, but left the loop's ripple near 30 kHz and the input's above 30 MHz. Step 2 removed most of the former, while 2.4 pF at src overcompensated x's lag everywhere but ss_cold. Step 3 holds the output under -19 dB from 10 kHz to 10 MHz at every corner but ss_cold, where it reaches -12.8 dB at 10 MHz.
+Step 1 took the low and middle frequencies to -13 to -20 dB, but left the loop's ripple near 30 kHz and the input's above 30 MHz. Step 2 removed most of the former, while 2.4 pF at src overcompensated x's lag everywhere but ss_cold. Step 3 holds the output under -19 dB from 10 kHz to 10 MHz at every corner but ss_cold on the schematics, where it reaches -12.8 dB at 10 MHz. On the extracted core (release run of 2026-12-21) it gives +2.0, +3.5, +9.8, -0.7 and -1.2 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, with -15.0 to -21.0 dB at 10 MHz but at ss_cold (-13.9 dB), because the drawn booster source adds about 26 fF from each booster output to vdd.
 
 Why the row stays open
 ----------------------
