@@ -20,7 +20,6 @@ xmta ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=
 xmna pbd ntd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9 ; 40 uA out of the booster diode
 xmpb pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.7 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9 ; booster source copy at 1/12
 xmnc vcd ntd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA out of the clamp copy
-xmpo otail refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; 10 uA error amplifier tail
 xmpk vkd refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.1 uA for the keeper copy
 
 * cascode gate
@@ -88,10 +87,11 @@ xr4r7 r4n6 r4n7 vss sky130_fd_pr__res_high_po w=2 l=6.77
 xr4r8 r4n7 vss vss sky130_fd_pr__res_high_po w=2 l=6.77
 
 * error amplifier: 7/8 of the replica sum against 8/14 of vdd, so sum rests at 32/49 of vdd
-xmoa oa d8 otail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pfet pair, inputs near 0.36 vdd
-xmob loopa rtap otail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmla oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long mirror for a low offset
-xmlb loopa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmot otail ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA tail, which sets the loop's crossover
+xmoa oa d8 otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nfet pair, inputs near 0.57 vdd
+xmob loopa rtap otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmla oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long mirror for a low offset
+xmlb loopa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcc loopb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, dominant pole of the replica loop
 
 * keeper gate: 6/14 of vdd plus the vgs of a keeper copy

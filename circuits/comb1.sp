@@ -9,7 +9,7 @@ xr1c vdd r1c vdd sky130_fd_pr__res_high_po w=2 l=5.53
 xr1d r1c x vdd sky130_fd_pr__res_high_po w=2 l=5.53
 
 * transconductor
-xm3 d3 x src vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=36.3 as=36.3 pd=257 ps=257 ; wide for a low vsg at 0.45 mA, which keeps x at 0.85 V at ss_cold
+xm3 d3 x src vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=36.3 as=36.3 pd=257 ps=257 ; wide for a low vsg at 0.45 mA, which keeps x above 0.8 V at ss_cold
 xrsa vdd rsa vdd sky130_fd_pr__res_high_po w=4 l=1.15 ; four units of 200 ohm, degeneration for linearity
 xrsb rsa src vdd sky130_fd_pr__res_high_po w=4 l=1.15
 xrsc vdd rsc vdd sky130_fd_pr__res_high_po w=4 l=1.15

@@ -15,8 +15,8 @@ say that it is a deliberate test bug. Each was tried once in a copy before it wa
      - ``startup_device_removed.patch``
      - ``signoff/tica.toml``
      - spec:startup
-   * - Keeper copy hung from divider tap d9 in place of d7, so the keeper engages about 0.13 V under the rest
-       level of sum
+   * - Keeper copy hung from divider tap d8 in place of d6, so the keeper engages about 0.15 V under the rest
+       level of sum at 1.8 V
      - ``keeper_wrong_tap.patch``
      - ``signoff/tica.toml``
      - spec:model
@@ -39,8 +39,19 @@ at the five corners.
   sweep. The fit now takes it from separate operating points (``model/decks/chain.sp``), because a dc sweep of
   the extracted core falls back to gmin stepping at every point.
 
+When the keeper moved to d6 with the new level of sum (32/49 of vdd), the patch was written again against d8. It
+was tried on 2026-12-21 in a copy of the work tree with ``signoff sim signoff/tica.toml model --schematic`` at tt
+and ff_cold, and gave 1.85 dB at both, against 0.17 to 0.19 dB clean.
+
 Release run
 -----------
+
+In ``signoff run signoff/tica.toml --release`` of 2026-12-21 (extracted core), the start-up fault gave a ratio of
+2.5e-8 at ss_cold and missed the row at three corners. The keeper fault on d8 gave a model error of 1.86 dB at tt,
+2.00 at ss_hot, 1.63 at ff_cold and 1.69 at ff_hot, and 0.78 dB at ss_cold, against 0.12 to 0.27 dB in the clean
+run.
+
+The release run of 2026-12-20, before the keeper moved, is kept below.
 
 In ``signoff run signoff/tica.toml --release`` of 2026-12-20 (extracted core), the start-up fault gave a ratio of
 2.5e-8 at ss_cold and missed the row at three corners. The keeper fault gave a model error of 1.29 dB at ff_cold

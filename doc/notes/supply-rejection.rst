@@ -19,6 +19,7 @@ Fix
 - The booster source is a pfet_01v8 of 240/0.7 (it was an lvt 96/0.35), with its copies in the bias block alike.
 - A 1.0 pF MIM capacitor from M3's source to vss puts a zero near 800 MHz into M3's transconductance, which makes src lag a ripple as x does and wins back the bandwidth that the cascode took at sum.
 - The ncas generator's pfet mirror is four times wider, because it sat in triode at ss_cold and carried vdd onto the sink cascodes' gate line.
+- The replica loop's error amplifier now compares 7/8 of the replica's sum with 8/14 of vdd. Its pfet pair had no room for its tail at that level (13 mV across the tail at ss_cold), so it is an nfet pair with a pfet mirror, on 5 uA, which keeps the loop's phase margin at 69 degrees or more.
 
 Attempts
 --------

@@ -35,34 +35,36 @@ The linear range is 10 to 60 uA of total photocurrent, on one input or shared by
 
 ## Results
 
-Worst value at each corner, from `signoff run signoff/tica.toml --release` (signoff 1.6c) of 2026-12-20. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
+Worst value at each corner, from `signoff run signoff/tica.toml --release` (signoff 1.6c) of 2026-12-21. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 73.89 | 74.77 | 72.42 | 72.96 | 71.36 | met |
-| Bandwidth of each input at -3 dB (MHz) | at least 140 | 183.4 | 151.4 | 207.4 | 220.0 | 192.7 | met |
-| Differential output offset, 3 sigma of 30 samples (mV) | within 15 | 9.02 | | | | | met |
-| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.293 | 0.284 | 0.309 | 0.292 | 0.342 | met |
-| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.29 | 3.12 | 2.30 | 1.59 | 1.10 | met |
-| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 1.39 | 0.98 | 1.55 | 1.87 | 0.97 | met |
-| Power (mW) | at most 15 | 8.13 | | | | | met |
-| Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 101.0 | 101.3 | 100.9 | 100.7 | 100.9 | met |
-| Phase margin of every loop (deg) | at least 45 | 86.5 | 87.6 | 86.2 | 85.3 | 88.7 | met |
+| Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 75.48 | 76.19 | 73.25 | 74.58 | 72.63 | met |
+| Bandwidth of each input at -3 dB (MHz) | at least 140 | 187.4 | 154.3 | 198.9 | 223.9 | 178.5 | met |
+| Differential output offset, 3 sigma of 30 samples (mV) | within 15 | 10.22 | | | | | met |
+| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.297 | 0.285 | 0.285 | 0.300 | 0.326 | met |
+| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.94 | 3.65 | 1.80 | 2.43 | 0.60 | met |
+| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 2.42 | 1.74 | 2.52 | 3.16 | 1.87 | met |
+| Power (mW) | at most 15 | 8.61 | | | | | met |
+| Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 100.3 | 100.5 | 99.8 | 100.1 | 100.2 | met |
+| Phase margin of every loop (deg) | at least 45 | 82.8 | 84.8 | 90.1 | 79.7 | 84.1 | met |
 | Reference current after a supply ramp over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| Model pulse peak against the transistors (dB) | at most 1 | 0.255 | 0.468 | 0.188 | 0.212 | 0.356 | met |
-| Noise, stretch (uA) | at most 0.25 | 0.293 | 0.284 | 0.309 | 0.292 | 0.342 | missed, stretch |
-| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.371 | | | | | met, stretch |
+| Model pulse peak against the transistors (dB) | at most 1 | 0.146 | 0.274 | 0.117 | 0.144 | 0.262 | met |
+| Noise, stretch (uA) | at most 0.25 | 0.297 | 0.285 | 0.285 | 0.300 | 0.326 | missed, stretch |
+| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.242 | | | | | met, stretch |
 | Peak return ratio of the reference loop (dB), project row | at most -3 | -4.53 | -4.59 | -4.37 | -4.59 | -4.01 | met |
-| Rest current of each clamp (uA), project row | at most 5 | 0.0009 | 0.037 | 0.0000 | 0.0000 | 0.638 | met |
-| Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0002 | 0.008 | 0.0000 | 0.0000 | 0.090 | met |
-| Rest level of sum against 5/7 of vdd (%), project row | within 2 | -0.11 | -0.57 | -1.30 | +0.32 | +0.79 | met |
-| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 59.0 | 50.9 | 60.9 | 60.7 | 39.9 | met |
-| Drop of x below vdd against the replica's (%), project row | within 1 | -0.001 | -0.11 | -0.07 | +0.10 | -0.28 | met |
-| Clamp threshold (uA), project row | at least 250 | 739 | 581 | 1030 | 866 | 423 | met |
+| Rest current of each clamp (uA), project row | at most 5 | 0.0011 | 0.040 | 0.0000 | 0.0000 | 0.643 | met |
+| Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0002 | 0.007 | 0.0000 | 0.0000 | 0.073 | met |
+| Rest level of sum against 32/49 of vdd (%), project row | within 2 | -0.07 | -0.73 | -1.47 | +0.59 | +0.49 | met |
+| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 65.2 | 57.9 | 75.8 | 66.9 | 47.2 | met |
+| Drop of x below vdd against the replica's (%), project row | within 1 | +0.003 | -0.10 | -0.07 | +0.10 | -0.15 | met |
+| Clamp threshold (uA), project row | at least 250 | 761 | 597 | 1060 | 897 | 443 | met |
+| Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | +2.0 | +3.5 | +9.8 | -0.7 | -1.2 | missed, out of reach |
+| Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.146 | 1.174 | 1.263 | 1.131 | 1.221 | met |
 
-The combining row at tt alone (function_tt) gives the same 101.0 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 269 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
+The combining row at tt alone (function_tt) gives the same 100.3 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 248 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
-The verdict of the tica release run is SIGNOFF PASS, with both planted circuit faults caught (`doc/faults.rst`), and that of the core run SIGNOFF PASS. `signoff/pending` lists the one open item, the noise stretch row, which gates nothing. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
+The verdict of the tica release run is SIGNOFF OPEN, with both planted circuit faults caught (`doc/faults.rst`). Its one open item is the supply rejection row, which is met from 10 kHz to 10 MHz but at ss_cold and missed above 30 MHz, where the ripple on the four inputs sets it. Three attempts (`doc/notes/supply-rejection.rst`) show it out of reach without a quiet supply for the input stages, and the row names their records. The verdict of the core run is SIGNOFF PASS. `signoff/pending` lists the two open items, the supply rejection row and the noise stretch row, which gates nothing. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
 
 ## Tools
 
