@@ -122,7 +122,7 @@ xfc ncd ncas vss sky130_fd_pr__res_high_po w=0.5 l=461
 xcf ncas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xfp pbd pboost vss sky130_fd_pr__res_high_po w=0.5 l=461
 xcp pboost vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xfq pcd pcas vss sky130_fd_pr__res_high_po w=0.5 l=4610 ; 3 mohm: the 0.16 of vdd that m3 is given follows vdd, and must not reach pcas above 5 khz
+xfq pcd pcas vss sky130_fd_pr__res_high_po w=0.5 l=4610 ; 3 mohm: the 0.15 of vdd that m3 is given follows vdd, and must not reach pcas above 5 khz
 xcq pcas vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xfk vkd vkeep vss sky130_fd_pr__res_high_po w=0.5 l=461
 xck vkeep vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -132,8 +132,8 @@ xcl vclamp vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * bottom plate of the low-pass
 * the loop holds sum at 32/49 of vdd, so up to its own bandwidth sum carries that share of a ripple on vdd through
 * the nsink filter; the low-pass cap sees 9/14 through a matched filter, so the balun does not
-xfb d9 lpfb vss sky130_fd_pr__res_high_po w=0.5 l=380 ; 130 kohm
-xcb lpfb vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 ; 12 pF, the nsink cap and the four sink gates
+xfb d9 lpfb vss sky130_fd_pr__res_high_po w=0.5 l=380 ; 250 kohm, set in the psrr bench so that this node, with the low-pass cap on it, follows as nsink does
+xcb lpfb vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 ; 12 pF
 
 * wire load
 cwr refa vdd 30f ; estimate: reference gate line to seven mirrors

@@ -16,7 +16,7 @@ Each buffer has three rows. The sink stack, its degeneration and the booster M2 
 
 The centre strip is mirrored about the band, with the letters of the two pairs swapped in the lower half. Outward from the band it holds:
 
-- the cascodes xmc3 of both pairs in two rows of 20 fingers, interleaved A, B, B, A finger by finger about the centre. Their gates face the band and share one pcas bus, which lies under the pcas line of the band.
+- the cascodes xmc3 of both pairs in two rows of 16 fingers, interleaved A, B, B, A finger by finger about the centre. Their gates face the band and share one pcas bus, which lies under the pcas line of the band.
 - the source and drain buses of the cascodes and of M3, with an n-tap across them.
 - M3 of both pairs in two rows of 24 fingers, interleaved in the same way about the same centre.
 - R1 of both pairs in the upper half, ten units in a row (dummy, A, B, B, A, A, B, B, A, dummy), and Rs of both pairs in the lower half, two rows of six units (dummy, A, B, B, A, dummy). Each is two units in series by two in parallel, of the same size as the units of the replicas in the bias block.
@@ -70,9 +70,9 @@ Sign-off
    * - Area
      - 8484 um2, 105.0 by 80.8 um
    * - Extracted wiring
-     - 1834 fF in all; xa 72.1 fF and xb 73.7 fF, each input 43.6 to 43.8 fF, ia 48.9 fF and ib 50.1 fF
+     - 1808 fF in all
    * - Bandwidth from each input to its pair's output current (row core_bw, at least 220 MHz)
-     - 238 MHz at ss_hot, 321 MHz at most
+     - 248 MHz at ss_hot
    * - Layout fault: one M3a gate finger contacted to xb
      - caught by LVS, three pfet_01v8_lvt in the layout against two in the schematic
 
