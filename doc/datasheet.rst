@@ -131,12 +131,12 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - Source
    * - Transimpedance of each input at 10 MHz (dBOhm)
      - at least 70
-     - 72.63
+     - 72.54
      - ff_hot
      - extracted core
    * - Bandwidth of each input at -3 dB (MHz)
      - at least 140
-     - 154.3
+     - 153.2
      - ss_hot
      - extracted core
    * - Differential output offset, 3 sigma of 30 mismatch samples (mV)
@@ -146,28 +146,28 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - extracted core
    * - Input-referred noise, output noise from 1 MHz to 1 GHz over the 10 MHz transimpedance (uA rms)
      - at most 0.4
-     - 0.326
+     - 0.323
      - ff_hot
      - extracted core, from .noise
    * - Pulse peak from its best-fit line, 10 to 60 uA (%)
      - at most 5
-     - 3.65
+     - 3.52
      - ss_hot
      - extracted core
    * - Output from its baseline 30 ns after the peak of a 2 mA pulse on one input (mV)
      - at most 5
-     - 3.16
+     - 3.21
      - ff_cold
      - extracted core
    * - Power from the supply (mW)
      - at most 15
-     - 8.61
+     - 8.63
      - tt
      - extracted core
    * - Model pulse peak against the transistors, worst input and amplitude (dB)
      - at most 1
-     - 0.274
-     - ss_hot
+     - 0.333
+     - ff_hot
      - model against the extracted core
    * - Combining, peak of 4 x 5 uA over that of 1 x 20 uA (%)
      - 95 to 105
@@ -176,7 +176,7 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - extracted core
    * - Phase margin of every loop (deg)
      - at least 45
-     - 79.7
+     - 68.9
      - ff_cold
      - extracted core
    * - Reference current after a supply ramp over its operating point
@@ -186,12 +186,12 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - extracted core
    * - Input-referred noise, stretch (uA rms)
      - at most 0.25
-     - 0.326, missed
+     - 0.323, missed
      - ff_hot
      - extracted core, from .noise
    * - Transimpedance spread across the inputs, 3 sigma of 30 samples, stretch (dB)
      - at most 0.6
-     - 0.242
+     - 0.231
      - tt
      - extracted core
    * - Core area (um2)
@@ -211,7 +211,7 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - extracted core
    * - Rest current of each clamp (uA)
      - at most 5
-     - 0.643
+     - 0.645
      - ff_hot
      - extracted core
    * - Clamp current added by a 60 uA pulse, over 60 uA (%)
@@ -221,22 +221,22 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - extracted core
    * - Rest level of sum against 32/49 of vdd (%)
      - within 2
-     - -1.47
-     - ss_cold
+     - +1.44
+     - ff_cold
      - extracted core
    * - Replica sink and cascode over their saturation voltage (mV)
      - at least 25
-     - 47.2
+     - 47.3
      - ff_hot
      - extracted core
    * - Drop of x below vdd against the replica's (%)
      - within 1
-     - -0.15
+     - -0.14
      - ff_hot
      - extracted core
    * - Clamp threshold (uA)
      - at least 250
-     - 443
+     - 445
      - ff_hot
      - extracted core
    * - Differential output over a ripple on vdd, inputs dark, worst from 10 kHz to 1 GHz (dB)
@@ -246,7 +246,7 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - extracted core
    * - Bandwidth with one cell on each input over that with the four cells on input 1
      - at least 1.1
-     - 1.131
+     - 1.130
      - ff_cold
      - extracted core
 
@@ -273,11 +273,11 @@ those of the release run.
      - ff_cold
      - ff_hot
    * - Clamp threshold (uA)
-     - 761
-     - 597
+     - 762
+     - 598
      - 1060
-     - 897
-     - 443
+     - 898
+     - 445
 
 The output is already at its limit well below the threshold, so the clamp shapes the recovery from an overload
 and not the pulse peak. During a 2 mA pulse the clamp takes 1.53 to 1.81 mA and the input rises 0.68 to 0.93 V
@@ -302,35 +302,35 @@ the ratio at 1.1 or more at every corner.
      - One input (MHz)
      - Ratio
    * - tt
-     - 187.5
-     - 163.5
-     - 1.146
+     - 186.7
+     - 163.0
+     - 1.145
    * - ss_hot
-     - 154.3
-     - 131.5
-     - 1.174
+     - 153.2
+     - 130.8
+     - 1.172
    * - ss_cold
-     - 198.9
-     - 157.5
-     - 1.263
-   * - ff_cold
-     - 223.9
      - 198.0
-     - 1.131
+     - 156.6
+     - 1.264
+   * - ff_cold
+     - 223.1
+     - 197.4
+     - 1.130
    * - ff_hot
-     - 178.6
-     - 146.2
-     - 1.221
+     - 176.0
+     - 144.7
+     - 1.216
 
-With one large cell the bandwidth at ss_hot falls to 131.5 MHz, below the 140 MHz of the bandwidth row.
+With one large cell the bandwidth at ss_hot falls to 130.8 MHz, below the 140 MHz of the bandwidth row.
 
 Supply rejection
 ----------------
 
 The psrr bench puts 1 V of ac on vdd with the inputs dark and reads the differential output from 10 kHz to 1 GHz.
-On the extracted core the output stays at -19.5 to -26.3 dB at 100 kHz and -15.0 to -21.0 dB at 10 MHz (ss_cold
--13.9 dB), and rises to +2.0, +3.5, +9.8, -0.7 and -1.2 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot between
-360 and 530 MHz (release run of 2026-12-21). Above about 30 MHz the ripple on the four inputs, through their
+On the extracted core the output stays at -18.3 to -25.0 dB at 100 kHz and -14.0 to -20.8 dB at 10 MHz, and rises
+to +2.0, +3.5, +9.8, -0.8 and -1.0 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot between 360 and 530 MHz (release
+run of 2026-12-21). Above about 30 MHz the ripple on the four inputs, through their
 2 pF cells, sets the figure. The limit of -20 dB is missed there and recorded as out of reach
 (``doc/notes/supply-rejection.rst``). At tt a ripple of 1 mV at 10 MHz is worth about 17 nA at the input, against
 0.30 uA of noise.
@@ -354,43 +354,43 @@ The offset is the systematic one and is below 1 uV at every corner.
      - Knee
      - Model error (dB)
    * - tt
-     - 5943
-     - 187.4
+     - 5939
+     - 186.6
      - 17.3
      - 825
-     - 3.50
-     - 0.146
+     - 3.55
+     - 0.135
    * - ss_hot
-     - 6448
-     - 154.3
+     - 6436
+     - 153.2
      - 18.3
-     - 857
-     - 3.25
-     - 0.274
+     - 862
+     - 3.30
+     - 0.262
    * - ss_cold
-     - 4595
-     - 198.9
+     - 4588
+     - 198.0
      - 16.1
      - 656
-     - 4.00
-     - 0.117
+     - 4.10
+     - 0.119
    * - ff_cold
-     - 5360
-     - 223.8
+     - 5357
+     - 223.1
      - 16.0
      - 721
-     - 4.25
-     - 0.144
+     - 4.35
+     - 0.148
    * - ff_hot
-     - 4279
-     - 178.5
+     - 4237
+     - 176.0
      - 19.5
-     - 704
-     - 6.75
-     - 0.262
+     - 707
+     - 7.25
+     - 0.333
 
-The worst gap lies at 30 uA (ff_hot), 60 uA (tt), 120 uA (ff_cold) or 250 uA (ss_hot and ss_cold), and is at
-most 0.27 dB. An integrator can use the model alone:
+The worst gap lies at 30 uA (ss_cold), 60 uA (ff_hot), 120 uA (tt and ff_cold) or 250 uA (ss_hot), and is at
+most 0.33 dB. An integrator can use the model alone:
 
 .. code-block:: text
 
@@ -454,7 +454,7 @@ listed below.
      - reference current ratio 2.5e-8 at ss_cold, and outside its limits at 3 of 5 corners
    * - Keeper copy hung from divider tap d8 in place of d6
      - spec:model
-     - model error 0.78 to 2.00 dB (2.00 at ss_hot), outside its limit at 4 of 5 corners, against 0.12 to 0.27 dB in
+     - model error 0.73 to 1.91 dB (1.91 at ss_hot), outside its limit at 4 of 5 corners, against 0.12 to 0.33 dB in
        the clean run
 
 ``signoff run signoff/core.toml`` of 2026-12-21 ended SIGNOFF PASS, and its layout fault (a gate finger of M3a on
@@ -463,7 +463,7 @@ the other pair's x) was caught by LVS.
 Known limits
 ------------
 
-- The noise stretch goal of 0.25 uA is missed, with 0.326 uA at ff_hot. It stands in ``signoff/pending``, with
+- The noise stretch goal of 0.25 uA is missed, with 0.323 uA at ff_hot. It stands in ``signoff/pending``, with
   three attempts in ``doc/notes/noise-stretch.rst``.
 - The supply rejection is missed above 30 MHz (+9.8 dB at ss_cold), out of reach without a quiet supply for the
   input stages (``doc/notes/supply-rejection.rst``).

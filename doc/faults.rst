@@ -47,8 +47,8 @@ Release run
 -----------
 
 In ``signoff run signoff/tica.toml --release`` of 2026-12-21 (extracted core), the start-up fault gave a ratio of
-2.5e-8 at ss_cold and missed the row at three corners. The keeper fault on d8 gave a model error of 1.86 dB at tt,
-2.00 at ss_hot, 1.63 at ff_cold and 1.69 at ff_hot, and 0.78 dB at ss_cold, against 0.12 to 0.27 dB in the clean
+2.5e-8 at ss_cold and missed the row at three corners. The keeper fault on d8 gave a model error of 1.72 dB at tt,
+1.91 at ss_hot, 1.44 at ff_cold and 1.60 at ff_hot, and 0.73 dB at ss_cold, against 0.12 to 0.33 dB in the clean
 run.
 
 The release run of 2026-12-20, before the keeper moved, is kept below.

@@ -59,7 +59,7 @@ Each attempt is recorded in ``doc/notes/supply-rejection/``, and the psrr row na
      - -5.9
      - -7.0
 
-Step 1 took the low and middle frequencies to -13 to -20 dB, but left the loop's ripple near 30 kHz and the input's above 30 MHz. Step 2 removed most of the former, while 2.4 pF at src overcompensated x's lag everywhere but ss_cold. Step 3 holds the output under -19 dB from 10 kHz to 10 MHz at every corner but ss_cold on the schematics, where it reaches -12.8 dB at 10 MHz. On the extracted core (release run of 2026-12-21) it gives +2.0, +3.5, +9.8, -0.7 and -1.2 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, with -15.0 to -21.0 dB at 10 MHz but at ss_cold (-13.9 dB), because the drawn booster source adds about 26 fF from each booster output to vdd.
+Step 1 took the low and middle frequencies to -13 to -20 dB, but left the loop's ripple near 30 kHz and the input's above 30 MHz. Step 2 removed most of the former, while 2.4 pF at src overcompensated x's lag everywhere but ss_cold. Step 3 holds the output under -19 dB from 10 kHz to 10 MHz at every corner but ss_cold on the schematics, where it reaches -12.8 dB at 10 MHz. On the extracted core (release run of 2026-12-21) it gives +2.0, +3.5, +9.8, -0.8 and -1.0 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, with -18.3 to -25.0 dB at 100 kHz and -14.0 to -20.8 dB at 10 MHz. The drawn booster source adds about 26 fF from each booster output to vdd, and the drawn bias lines couple a little between them.
 
 Why the row stays open
 ----------------------

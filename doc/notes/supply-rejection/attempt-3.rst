@@ -3,7 +3,7 @@ Supply rejection, attempt 3
 
 Change
 ------
-The design as built: a cascode of 160/0.35 (pfet_01v8) whose gate line comes from a cascode copy under a divider tap and is filtered to vdd through 3 Mohm and 10 pF, 1.0 pF on M3's source, the booster source a pfet_01v8 of 240/0.7, the low-pass at 1 Mohm and 8 pF with its bottom plate on 9/14 of vdd through 248 kohm and 12 pF, and the ncas mirror four times wider.
+The design as built: a cascode of 160/0.35 (pfet_01v8) whose gate line comes from a cascode copy under a divider tap and is filtered to vdd through 3 Mohm and 10 pF, 1.0 pF on M3's source, the booster source a pfet_01v8 of 240/0.7, the low-pass at 1 Mohm and 8 pF with its bottom plate on 9/14 of vdd through 250 kohm and 12 pF, the ncas mirror four times wider, and the replica loop's error amplifier on an nfet pair.
 
 Result
 ------
@@ -28,7 +28,7 @@ psrr_db, the worst from 10 kHz to 1 GHz, on the schematics (``signoff sim signof
      - +2.0
      - +3.5
      - +9.8
-     - -0.7
-     - -1.2
+     - -0.8
+     - -1.0
 
-On the extracted core the output stays at -19.5 to -26.3 dB at 100 kHz and -15.0 to -21.0 dB at 10 MHz (ss_cold -13.9). The worst point lies between 360 and 530 MHz at every corner. The input still moves 0.024 V/V at tt and 0.086 V/V at ss_cold, and the layout adds about 26 fF from each booster output to vdd.
+On the extracted core the output stays at -18.3 to -25.0 dB at 100 kHz and -14.0 to -20.8 dB at 10 MHz. The worst point lies between 360 and 530 MHz at every corner. The input still moves 0.024 V/V at tt and 0.086 V/V at ss_cold, and the layout adds about 26 fF from each booster output to vdd.

@@ -39,32 +39,32 @@ Worst value at each corner, from `signoff run signoff/tica.toml --release` (sign
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 75.48 | 76.19 | 73.25 | 74.58 | 72.63 | met |
-| Bandwidth of each input at -3 dB (MHz) | at least 140 | 187.4 | 154.3 | 198.9 | 223.9 | 178.5 | met |
+| Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 75.47 | 76.17 | 73.23 | 74.58 | 72.54 | met |
+| Bandwidth of each input at -3 dB (MHz) | at least 140 | 186.6 | 153.2 | 198.0 | 223.1 | 176.0 | met |
 | Differential output offset, 3 sigma of 30 samples (mV) | within 15 | 10.22 | | | | | met |
-| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.297 | 0.285 | 0.285 | 0.300 | 0.326 | met |
-| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.94 | 3.65 | 1.80 | 2.43 | 0.60 | met |
-| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 2.42 | 1.74 | 2.52 | 3.16 | 1.87 | met |
-| Power (mW) | at most 15 | 8.61 | | | | | met |
+| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.296 | 0.284 | 0.284 | 0.299 | 0.323 | met |
+| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.85 | 3.52 | 1.70 | 2.35 | 0.94 | met |
+| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 2.44 | 1.76 | 2.51 | 3.21 | 1.88 | met |
+| Power (mW) | at most 15 | 8.63 | | | | | met |
 | Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 100.3 | 100.5 | 99.8 | 100.1 | 100.2 | met |
-| Phase margin of every loop (deg) | at least 45 | 82.8 | 84.8 | 90.1 | 79.7 | 84.1 | met |
+| Phase margin of every loop (deg) | at least 45 | 73.2 | 76.8 | 74.1 | 68.9 | 74.0 | met |
 | Reference current after a supply ramp over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| Model pulse peak against the transistors (dB) | at most 1 | 0.146 | 0.274 | 0.117 | 0.144 | 0.262 | met |
-| Noise, stretch (uA) | at most 0.25 | 0.297 | 0.285 | 0.285 | 0.300 | 0.326 | missed, stretch |
-| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.242 | | | | | met, stretch |
+| Model pulse peak against the transistors (dB) | at most 1 | 0.135 | 0.262 | 0.119 | 0.148 | 0.333 | met |
+| Noise, stretch (uA) | at most 0.25 | 0.296 | 0.284 | 0.284 | 0.299 | 0.323 | missed, stretch |
+| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.231 | | | | | met, stretch |
 | Peak return ratio of the reference loop (dB), project row | at most -3 | -4.53 | -4.59 | -4.37 | -4.59 | -4.01 | met |
-| Rest current of each clamp (uA), project row | at most 5 | 0.0011 | 0.040 | 0.0000 | 0.0000 | 0.643 | met |
+| Rest current of each clamp (uA), project row | at most 5 | 0.0011 | 0.040 | 0.0000 | 0.0000 | 0.645 | met |
 | Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0002 | 0.007 | 0.0000 | 0.0000 | 0.073 | met |
-| Rest level of sum against 32/49 of vdd (%), project row | within 2 | -0.07 | -0.73 | -1.47 | +0.59 | +0.49 | met |
-| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 65.2 | 57.9 | 75.8 | 66.9 | 47.2 | met |
-| Drop of x below vdd against the replica's (%), project row | within 1 | +0.003 | -0.10 | -0.07 | +0.10 | -0.15 | met |
-| Clamp threshold (uA), project row | at least 250 | 761 | 597 | 1060 | 897 | 443 | met |
-| Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | +2.0 | +3.5 | +9.8 | -0.7 | -1.2 | missed, out of reach |
-| Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.146 | 1.174 | 1.263 | 1.131 | 1.221 | met |
+| Rest level of sum against 32/49 of vdd (%), project row | within 2 | +0.66 | -0.12 | -0.94 | +1.44 | +1.15 | met |
+| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 65.3 | 58.0 | 75.8 | 67.0 | 47.3 | met |
+| Drop of x below vdd against the replica's (%), project row | within 1 | +0.003 | -0.10 | -0.07 | +0.10 | -0.14 | met |
+| Clamp threshold (uA), project row | at least 250 | 762 | 598 | 1060 | 898 | 445 | met |
+| Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | +2.0 | +3.5 | +9.8 | -0.8 | -1.0 | missed, out of reach |
+| Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.145 | 1.172 | 1.264 | 1.130 | 1.216 | met |
 
 The combining row at tt alone (function_tt) gives the same 100.3 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 248 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
-The verdict of the tica release run is SIGNOFF OPEN, with both planted circuit faults caught (`doc/faults.rst`). Its one open item is the supply rejection row, which is met from 10 kHz to 10 MHz but at ss_cold and missed above 30 MHz, where the ripple on the four inputs sets it. Three attempts (`doc/notes/supply-rejection.rst`) show it out of reach without a quiet supply for the input stages, and the row names their records. The verdict of the core run is SIGNOFF PASS. `signoff/pending` lists the two open items, the supply rejection row and the noise stretch row, which gates nothing. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
+The verdict of the tica release run is SIGNOFF OPEN, with both planted circuit faults caught (`doc/faults.rst`). Its one open item is the supply rejection row. On the extracted core the output stays at -14 to -25 dB from 100 kHz to 10 MHz, and rises above -20 dB past 30 MHz, where the ripple on the four inputs sets it. Three attempts (`doc/notes/supply-rejection.rst`) show it out of reach without a quiet supply for the input stages, and the row names their records. The verdict of the core run is SIGNOFF PASS. `signoff/pending` lists the two open items, the supply rejection row and the noise stretch row, which gates nothing. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
 
 ## Tools
 
