@@ -27,81 +27,114 @@ benches differ by up to 25 % between the two columns.
      - Before (s)
      - After (s)
      - Changed
+     - Redrawn core (s)
    * - op
      - 1
      - 2.9
      - 2.4
      - no
+     - 3.8
    * - levels
      - 1
      - 3.3
      - 2.9
      - no
+     - 4.3
    * - ac, nominal
      - 1
      - 8.1
      - 8.6
      - no
+     - 12.0
    * - ac, 30 samples of the spread row
      - 30
      - 268.8 (9.0 a sample)
      - 258.6 (8.6 a sample)
      - no
+     - 341.9 (11.4 a sample)
    * - noise
      - 1
      - 13.5
      - 14.1
      - no
+     - 28.5
    * - offset, 30 samples
      - 30
      - 155.4 (5.2 a sample)
      - 176.8 (5.9 a sample)
      - no
+     - 258.3 (8.6 a sample)
    * - linearity
      - 1
      - 707.1
      - 53.9
      - yes
+     - 81.8
    * - overload
      - 1
      - 130.9
      - 26.6
      - yes
+     - 40.2
    * - power
      - 1
      - 10.1
      - 8.7
      - no
+     - 11.9
    * - func
      - 1
      - 151.2
      - 12.8
      - yes
+     - 18.4
    * - stability
      - 1
      - 26.8
      - 20.2
      - no
+     - 27.8
    * - startup
      - 1
      - 33.0
      - 28.6
      - no
+     - 38.1
    * - threshold
      - 1
      - 107.9
      - 29.3
      - yes
+     - 44.4
    * - model (``small.sp``, ``chain.sp``, ``pulse.sp``)
      - 3
      - 401.7 (12.6, 141.5, 247.5)
      - 75.7 (10.8, 17.7, 47.2)
      - yes
+     - 113.8 (14.3, 25.2, 74.3)
+   * - psrr
+     - 1
+     -
+     -
+     - new
+     - 7.3
+   * - one_cell
+     - 1
+     -
+     -
+     - new
+     - 17.8
    * - all
      -
      - 2020.7
      - 719.2
      -
+     - 1050.3
+
+The last column was taken on 2026-12-21 with the same script on the core drawn with the cascodes (460 devices
+against 362), with every bench of ``signoff/tica.toml``, while six crossing runs shared the machine. The
+cascodes, the wider M3 and the longer booster source make each run 1.3 to 2 times as dear (noise the most), and
+the load of the other runs may account for part of that.
 
 The ac bench runs 30 mismatch samples for the transimpedance spread, a stretch row, besides its nominal run. The
 offset bench runs its 30 samples only. Op, levels, ac, noise, offset, power, stability and startup were not
