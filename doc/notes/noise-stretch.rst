@@ -89,4 +89,4 @@ The table gives in_ua at each corner, then the bandwidth at ss_hot and the power
 
 Why the row stays open
 ----------------------
-In the release run of 2026-12-21 the extracted core gave 5.5 % less noise at ff_hot and 4.8 % less bandwidth at ss_hot than the schematics (0.323 against 0.342 uA, 153.2 against 160.9 MHz). Attempt 3 would then give about 0.24 uA at ff_hot, but only about 139 MHz at ss_hot, so it would trade a stretch row for the specification's bandwidth row. Attempt 2 would miss both (about 0.26 uA and 143 MHz, with no margin), and attempt 1 leaves 0.30 uA. The noise that remains comes from the sink current that x's level needs and from the booster's current source, whose gm is set by the headroom under vdd at ss_cold. Lowering either costs the bandwidth at ss_hot, which has 13 MHz in hand on the extracted core. None of the attempts is kept, and the row stays in signoff/pending with the figure of the release run.
+In the release run of 2026-12-21 the extracted core gave 5.5 % less noise at ff_hot and 4.8 % less bandwidth at ss_hot than the schematics (0.323 against 0.342 uA, 153.2 against 160.9 MHz). Attempt 3 would then give about 0.24 uA at ff_hot, but only about 139 MHz at ss_hot, so it would trade a stretch row for the specification's bandwidth row. Attempt 2 would keep about 143 MHz, 3 MHz above the row, and still miss the stretch with about 0.26 uA, and attempt 1 leaves about 0.30 uA. The noise that remains comes from the sink current that x's level needs and from the booster's current source, whose gm is set by the headroom under vdd at ss_cold. Lowering either costs the bandwidth at ss_hot, which has 13 MHz in hand on the extracted core. None of the attempts is kept, and the row stays in signoff/pending with the figure of the release run.
