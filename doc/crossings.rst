@@ -305,3 +305,272 @@ Closest to their limits
 - Bandwidth at fs, 1.62 V, 105 C with high resistors, 147.6 MHz against 140 MHz.
 - The sum level at fs, 1.62 V, 105 C with low resistors, +1.77 % against 2 %.
 - The noise at sf, 1.62 V, 105 C with low resistors, 0.369 uA against 0.4 uA.
+
+Run of 2026-12-21, after the supply rejection work
+--------------------------------------------------
+
+The run on the design with the cascodes under M3 and the redrawn core (``make crossings``, 2026-12-21, 240 runs with the psrr bench added, none crashed) has 31 runs with a miss. The table gives the worst figure of each bench at each crossing, in the same way as above, and the worst psrr_db from 10 kHz to 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - zt (dBOhm)
+     - bw (MHz)
+     - noise (uA)
+     - dev (%)
+     - err (mV)
+     - pm (deg)
+     - sink, cascode (mV)
+     - sum (%)
+     - psrr (dB)
+   * - ss_cold_1v62_rc_low
+     - 73.23
+     - 198.0
+     - 0.284
+     - 1.70
+     - 2.51
+     - 74.1
+     - 76, 119
+     - -0.94
+     - +9.8
+   * - ss_cold_1v62_rc_high
+     - 76.38
+     - 168.3
+     - 0.243
+     - 5.91
+     - 1.79
+     - 77.8
+     - 62, 156
+     - -0.92
+     - +6.6
+   * - ss_cold_1v98_rc_low
+     - 74.91
+     - 231.5
+     - 0.317
+     - 2.59
+     - 3.32
+     - 70.1
+     - 93, 125
+     - -0.35
+     - +3.4
+   * - ss_cold_1v98_rc_high
+     - 77.82
+     - 182.7
+     - 0.256
+     - 5.98
+     - 2.33
+     - 74.9
+     - 74, 165
+     - -0.32
+     - +6.3
+   * - ss_hot_1v62_rc_low
+     - 72.99
+     - 183.3
+     - 0.344
+     - 1.02
+     - 2.37
+     - 73.0
+     - 75, 100
+     - -0.20
+     - +3.4
+   * - ss_hot_1v62_rc_high
+     - 76.17
+     - 153.2
+     - 0.284
+     - 3.52
+     - 1.76
+     - 76.8
+     - 58, 137
+     - -0.12
+     - +3.5
+   * - ss_hot_1v98_rc_low
+     - 74.42
+     - 198.6
+     - 0.358
+     - 1.37
+     - 3.06
+     - 69.7
+     - 90, 97
+     - +0.21
+     - +2.1
+   * - ss_hot_1v98_rc_high
+     - 77.45
+     - 162.7
+     - 0.293
+     - 3.33
+     - 2.19
+     - 74.2
+     - 70, 137
+     - +0.29
+     - +4.3
+   * - ff_cold_1v62_rc_low
+     - 72.96
+     - 212.1
+     - 0.297
+     - 1.61
+     - 2.56
+     - 72.9
+     - 56, 148
+     - +1.06
+     - -1.4
+   * - ff_cold_1v62_rc_high
+     - 76.08
+     - 168.9
+     - 0.238
+     - 5.59
+     - 1.84
+     - 76.8
+     - 45, 180
+     - +1.26
+     - +1.4
+   * - ff_cold_1v98_rc_low
+     - 74.58
+     - 223.1
+     - 0.299
+     - 2.35
+     - 3.21
+     - 68.9
+     - 67, 162
+     - +1.44
+     - -0.8
+   * - ff_cold_1v98_rc_high
+     - 77.56
+     - 177.3
+     - 0.241
+     - 5.88
+     - 2.29
+     - 73.6
+     - 54, 195
+     - +1.62
+     - +3.5
+   * - ff_hot_1v62_rc_low
+     - 72.54
+     - 176.0
+     - 0.323
+     - 0.94
+     - 1.88
+     - 74.0
+     - 47, 181
+     - +1.15
+     - -1.0
+   * - ff_hot_1v62_rc_high
+     - 75.83
+     - 147.2
+     - 0.262
+     - 2.94
+     - 1.34
+     - 77.6
+     - 37, 210
+     - +1.31
+     - -1.0
+   * - ff_hot_1v98_rc_low
+     - 74.07
+     - 191.7
+     - 0.335
+     - 0.99
+     - 2.35
+     - 70.7
+     - 58, 183
+     - +1.40
+     - -1.8
+   * - ff_hot_1v98_rc_high
+     - 77.17
+     - 156.9
+     - 0.270
+     - 3.02
+     - 1.66
+     - 75.4
+     - 46, 215
+     - +1.56
+     - +1.0
+   * - sf_cold_1v62_rc_low
+     - 73.13
+     - 208.5
+     - 0.305
+     - 1.77
+     - 2.48
+     - 73.5
+     - 16, 62
+     - -0.42
+     - +1.8
+   * - sf_cold_1v62_rc_high
+     - 76.41
+     - 168.1
+     - 0.248
+     - 6.62
+     - 1.76
+     - 77.0
+     - 50, 55
+     - -0.41
+     - +4.5
+   * - sf_hot_1v62_rc_low
+     - 73.16
+     - 181.0
+     - 0.347
+     - 1.11
+     - 2.35
+     - 72.0
+     - -5, 61
+     - +0.09
+     - +2.4
+   * - sf_hot_1v62_rc_high
+     - 76.36
+     - 149.3
+     - 0.282
+     - 3.89
+     - 1.69
+     - 75.8
+     - 33, 47
+     - +0.20
+     - +3.4
+   * - fs_cold_1v62_rc_low
+     - 72.54
+     - 212.3
+     - 0.293
+     - 0.75
+     - 2.68
+     - 74.1
+     - 65, 255
+     - +0.71
+     - +5.3
+   * - fs_cold_1v62_rc_high
+     - 75.67
+     - 170.5
+     - 0.237
+     - 4.17
+     - 1.97
+     - 78.0
+     - 53, 286
+     - +0.88
+     - +2.4
+   * - fs_hot_1v62_rc_low
+     - 72.19
+     - 179.9
+     - 0.326
+     - 1.10
+     - 1.84
+     - 75.3
+     - 54, 295
+     - +1.09
+     - -0.6
+   * - fs_hot_1v62_rc_high
+     - 75.45
+     - 150.7
+     - 0.263
+     - 2.16
+     - 1.37
+     - 78.9
+     - 44, 322
+     - +1.37
+     - -1.4
+
+Misses
+------
+
+- psrr misses at all 24 crossings, with -1.8 to +9.8 dB, as it does at the five locked corners. Its row is recorded as out of reach (see the note on supply rejection). At 100 kHz the output stays at -17.8 to -26.4 dB and at 1 MHz at -14.2 to -22.5 dB.
+- Linearity misses at five cold crossings with high resistors: 5.91 % (ss, 1.62 V), 5.98 % (ss, 1.98 V), 5.59 % (ff, 1.62 V), 5.88 % (ff, 1.98 V) and 6.62 % (sf, 1.62 V), against 5 %. The first combiner now has about 1.5 dB more gain, so the balun sees a larger swing, and at -40 C with high resistors the balun takes most of the compression, as it did in the runs of 2026-12-20 (4.95 % at sf and 4.75 % at ss). No locked corner has high resistors at -40 C. These cases are not mended yet.
+- The sink cascode of the replica stands 16.5 mV (sf, 1.62 V, -40 C) and -5.2 mV (sf, 1.62 V, 105 C) over its saturation voltage with low resistors, against 25 mV in the row sink_headroom. A probe of the channel's own cascode on the schematics at sf, 1.62 V, 105 C with low resistors gives 8.1 mV, so the replica tells the truth. The sink current that x's level needs rose by 6 % there with the wider M3 and the lower Rs, and the input sits as low as before (0.545 against 0.548 V), so the cascode lost about 17 mV of room to the sink. The cascode copy cannot move room from the sink to the cascode there, because the sink at ff, 1.62 V, 105 C with high resistors has only 36.9 mV. These cases are not mended yet.
+
+Over all 24 crossings, zt stays at 72.19 dBOhm or more and bw at 147.2 MHz or more, the noise reaches 0.358 uA at most, the recovery error 3.32 mV at most, every loop keeps 68.9 degrees or more, combining stays between 99.6 and 100.7 %, the sum level within -0.94 and +1.62 %, x within -0.54 and +0.20 % of the replica's, and the clamps take 0.65 uA at rest at most.
+
