@@ -201,7 +201,7 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - core layout
    * - Core bandwidth, each input to its pair's output current (MHz)
      - at least 220
-     - 248
+     - 246
      - ss_hot
      - extracted core alone
    * - Peak return ratio of the reference loop (dB)

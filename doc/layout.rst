@@ -72,7 +72,7 @@ Sign-off
    * - Extracted wiring
      - 1808 fF in all
    * - Bandwidth from each input to its pair's output current (row core_bw, at least 220 MHz)
-     - 248 MHz at ss_hot
+     - 246 MHz at ss_hot, 330 MHz at most
    * - Layout fault: one M3a gate finger contacted to xb
      - caught by LVS, three pfet_01v8_lvt in the layout against two in the schematic
 

@@ -62,7 +62,7 @@ Worst value at each corner, from `signoff run signoff/tica.toml --release` (sign
 | Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | +2.0 | +3.5 | +9.8 | -0.8 | -1.0 | missed, out of reach |
 | Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.145 | 1.172 | 1.264 | 1.130 | 1.216 | met |
 
-The combining row at tt alone (function_tt) gives the same 100.3 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 248 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
+The combining row at tt alone (function_tt) gives the same 100.3 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 246 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
 The verdict of the tica release run is SIGNOFF OPEN, with both planted circuit faults caught (`doc/faults.rst`). Its one open item is the supply rejection row. On the extracted core the output stays at -14 to -25 dB from 100 kHz to 10 MHz, and rises above -20 dB past 30 MHz, where the ripple on the four inputs sets it. Three attempts (`doc/notes/supply-rejection.rst`) show it out of reach without a quiet supply for the input stages, and the row names their records. The verdict of the core run is SIGNOFF PASS. `signoff/pending` lists the two open items, the supply rejection row and the noise stretch row, which gates nothing. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
 
