@@ -68,7 +68,7 @@ The verdict of the tica release run is SIGNOFF OPEN, with both planted circuit f
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this design flow, together with ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A) and Python 3 with NumPy, Matplotlib, pytest and the klayout module. `.ci/run` installs the Python packages into `build/venv`, draws the core with `make gds` and fails if a tool is missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that fails is on the pending list.
+The project needs `signoff`, the sign-off command of this design flow, together with ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A) and Python 3 with NumPy, Matplotlib, pytest and the klayout module. `make` installs the Python packages into `build/venv` on first use, and `.ci/run` draws the core with `make gds`, runs `make test` and fails if a tool is missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Use
 
