@@ -5,7 +5,7 @@
 xm1 out gate in in sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.9 ps=72.9 ; weak inversion at 0.25 mA, gm1 near 5 mS
 
 * booster
-xm2 boost in vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.9 ps=72.9 ; gm2 near 7 mS at 0.41 mA, the input rests at vgs2
+xm2 boost in vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.9 ps=72.9 ; gm2 near 6.7 mS at 0.37 mA, the input rests at vgs2
 xmp boost pboost vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.7 nf=24 ad=36.3 as=36.3 pd=257 ps=257 ; regular vt and long for its output resistance, since pboost takes any level; 0.43 mA with 0.19 V across it at ss_cold
 
 * booster load

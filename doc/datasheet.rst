@@ -259,7 +259,8 @@ The clamp threshold is the peak of a bench pulse on one input at which the clamp
 of that peak. ``benches/threshold.sp`` finds it on input 1 with two transients of eight pulses each, the first
 from 100 uA to 3 mA in equal steps on a log scale and the second inside the step that crosses a tenth, and
 interpolates between the two pulses on either side on log scales. Against the bisection that it replaced, it
-agreed to within 0.6 % at the five corners on the schematic and at tt and ss_hot on the extracted core. Its row
+agreed to within 0.6 % at the five corners on the schematic and at tt and ss_hot on the extracted core, in runs of
+2026-12-21 on the design before the cascodes. Its row
 holds it above 250 uA, the largest amplitude at which the model is held to the transistors. The values below are
 those of the release run.
 
@@ -332,7 +333,7 @@ On the extracted core the output stays at -18.3 to -25.0 dB at 100 kHz and -14.0
 to +2.0, +3.5, +9.8, -0.8 and -1.0 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot between 360 and 530 MHz (release
 run of 2026-12-21). Above about 30 MHz the ripple on the four inputs, through their
 2 pF cells, sets the figure. The limit of -20 dB is missed there and recorded as out of reach
-(``doc/notes/supply-rejection.rst``). At tt a ripple of 1 mV at 10 MHz is worth about 17 nA at the input, against
+(``doc/notes/supply-rejection.rst``). At tt a ripple of 1 mV at 10 MHz is worth about 16 nA at the input, against
 0.30 uA of noise.
 
 Channel model

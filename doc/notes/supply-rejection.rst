@@ -54,12 +54,12 @@ Each attempt is recorded in ``doc/notes/supply-rejection/``, and the psrr row na
      - +7.7
    * - 3, the design above
      - -1.4
-     - +0.2
+     - +0.3
      - +8.9
      - -5.9
-     - -7.0
+     - -6.5
 
-Step 1 took the low and middle frequencies to -13 to -20 dB, but left the loop's ripple near 30 kHz and the input's above 30 MHz. Step 2 removed most of the former, while 2.4 pF at src overcompensated x's lag everywhere but ss_cold. Step 3 holds the output under -19 dB from 10 kHz to 10 MHz at every corner but ss_cold on the schematics, where it reaches -12.8 dB at 10 MHz. On the extracted core (release run of 2026-12-21) it gives +2.0, +3.5, +9.8, -0.8 and -1.0 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, with -18.3 to -25.0 dB at 100 kHz and -14.0 to -20.8 dB at 10 MHz. The drawn booster source adds about 26 fF from each booster output to vdd, and the drawn bias lines couple a little between them.
+Step 1 took the low and middle frequencies to -13 to -20 dB, but left the loop's ripple near 30 kHz and the input's above 30 MHz. Step 2 removed most of the former, while 2.4 pF at src overcompensated x's lag everywhere but ss_cold. On the schematics step 3 holds the output under -19 dB from 10 kHz to 10 MHz at tt, ss_hot and ff_cold. It reaches -15.3 dB at 10 MHz at ss_cold, and -16.1 to -16.7 dB from 300 kHz to 30 MHz at ff_hot, about 2.5 dB worse there than before the error amplifier moved to the nfet pair (runs of ``signoff sim signoff/tica.toml psrr --schematic`` of 2026-12-21). On the extracted core (release run of 2026-12-21) it gives +2.0, +3.5, +9.8, -0.8 and -1.0 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, with -18.3 to -25.0 dB at 100 kHz and -14.0 to -20.8 dB at 10 MHz. The drawn booster source adds about 26 fF from each booster output to vdd, and the drawn bias lines couple a little between them.
 
 Why the row stays open
 ----------------------

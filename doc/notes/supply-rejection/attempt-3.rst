@@ -7,7 +7,7 @@ The design as built: a cascode of 160/0.35 (pfet_01v8) whose gate line comes fro
 
 Result
 ------
-psrr_db, the worst from 10 kHz to 1 GHz, on the schematics (``signoff sim signoff/tica.toml psrr --schematic``, 2026-12-21) and on the extracted core (``signoff run signoff/tica.toml --release``, 2026-12-21):
+psrr_db, the worst from 10 kHz to 1 GHz, on the schematics (``signoff sim signoff/tica.toml psrr --schematic`` on the final netlists, 2026-12-21) and on the extracted core (``signoff run signoff/tica.toml --release``, 2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -20,10 +20,10 @@ psrr_db, the worst from 10 kHz to 1 GHz, on the schematics (``signoff sim signof
      - ff_hot
    * - schematic
      - -1.4
-     - +0.2
+     - +0.3
      - +8.9
      - -5.9
-     - -7.0
+     - -6.5
    * - extracted core
      - +2.0
      - +3.5
