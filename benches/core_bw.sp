@@ -18,14 +18,14 @@ xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
 
 * core, each booster output joined to its m1 gate
-xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib nsink ncas pboost pcas vdd 0 core
+xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib xa xb nsink ncas pboost pcas vdd 0 core
 
 * clamps, bias with both loops closed
 xclamp1 in1 vclamp 0 clamp
 xclamp2 in2 vclamp 0 clamp
 xclamp3 in3 vclamp 0 clamp
 xclamp4 in4 vclamp 0 clamp
-xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb loop loop cgm cgm bias
+xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
 
 * pair currents into the second combiner
 vpaira ia ia_load 0

@@ -35,10 +35,12 @@ echo "sum_err_pct = $&sum_err_pct"
 
 * x of each pair against the replica's
 * the replica holds x through the sink current, so a split resistor or a leak shows here
-let xa_err_pct = 100 * ((v(vdd) - v(xdut.xcore.xa)) / (v(vdd) - v(xdut.xbias.rx)) - 1)
-let xb_err_pct = 100 * ((v(vdd) - v(xdut.xcore.xb)) / (v(vdd) - v(xdut.xbias.rx)) - 1)
+let xa_err_pct = 100 * ((v(vdd) - v(xdut.xa)) / (v(vdd) - v(xdut.rx)) - 1)
+let xb_err_pct = 100 * ((v(vdd) - v(xdut.xb)) / (v(vdd) - v(xdut.rx)) - 1)
 echo "x_err_pct = $&xa_err_pct"
 echo "x_err_pct = $&xb_err_pct"
+echo "xa_err_pct = $&xa_err_pct"
+echo "xb_err_pct = $&xb_err_pct"
 
 * sink and cascode headroom in the replica, which sees the same drain levels as the four sinks
 let sink_margin_mv = 1e3 * (v(xdut.xbias.rsink) - v(xdut.xbias.rdeg) - @m.xdut.xbias.xmsr.msky130_fd_pr__nfet_01v8[vdsat])

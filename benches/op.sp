@@ -25,8 +25,8 @@ end
 * rest levels
 let in_v = v(in1)
 let boost_v = v(xdut.boost1)
-let x_v = v(xdut.xcore.xa)
-let xb_v = v(xdut.xcore.xb)
+let x_v = v(xdut.xa)
+let xb_v = v(xdut.xb)
 let sum_v = v(xdut.sum)
 let out_v = v(outp)
 let tail_v = v(xdut.xbalun.tail)
@@ -41,7 +41,7 @@ print nsink_v ncas_v pboost_v pcas_v
 
 * headroom
 let pboost_vsd = v(vdd) - v(xdut.boost1)
-let m1_vds = v(xdut.xcore.xa) - v(in1)
+let m1_vds = v(xdut.xa) - v(in1)
 print pboost_vsd m1_vds
 
 * branch currents in uA

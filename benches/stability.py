@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-LOOPS = ["booster1", "booster2", "booster3", "booster4", "replica", "reference"]
+LOOPS = ["booster1", "booster2", "booster3", "booster4", "replica", "reference", "restorer_a", "restorer_b"]
 
 # positive feedback held below unity gain, with no crossover
 BELOW_UNITY = {"reference"}

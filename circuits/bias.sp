@@ -1,4 +1,4 @@
-.subckt bias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb loopa loopb refa refb
+.subckt bias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loopa loopb refa refb
 
 * constant-gm reference, 10 uA
 * refa and refb break the reference loop at the pfet gate line, joined at the top level

@@ -1,7 +1,7 @@
 .include rgc.sp
 .include comb1.sp
 
-.subckt core in1 in2 in3 in4 boost1 boost2 boost3 boost4 gate1 gate2 gate3 gate4 ia ib nsink ncas pboost pcas vdd vss
+.subckt core in1 in2 in3 in4 boost1 boost2 boost3 boost4 gate1 gate2 gate3 gate4 ia ib xa xb nsink ncas pboost pcas vdd vss
 
 * pair a
 xrgc1 in1 xa boost1 gate1 nsink ncas pboost vdd vss rgc

@@ -1,7 +1,11 @@
 .subckt tica in1 in2 in3 in4 outp outn vdd vss
 
 * buffers and first combiners, each booster output joined to its m1 gate
-xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib nsink ncas pboost pcas vdd vss core
+xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib xa xb nsink ncas pboost pcas vdd vss core
+
+* dc restorers, each loop closed from ctl to gate
+xrestorea xa rx in1 in2 ctla ctla vdd vss restore
+xrestoreb xb rx in3 in4 ctlb ctlb vdd vss restore
 
 * clamps
 xclamp1 in1 vclamp vss clamp
@@ -15,7 +19,7 @@ xlpf sum ref lpfb vss lpf
 xbalun sum ref outp outn ntail vdd vss balun
 
 * bias, both loops closed
-xbias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb loop loop cgm cgm bias
+xbias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
 
 * wire load
 cwa ia vss 50f ; estimate: core to second combiner
@@ -30,4 +34,7 @@ cwb1 boost1 vss 20f ; estimate: booster output to m1 gate
 cwb2 boost2 vss 20f ; estimate
 cwb3 boost3 vss 20f ; estimate
 cwb4 boost4 vss 20f ; estimate
+cwxa xa vss 10f ; estimate: x to its restorer beside the core
+cwxb xb vss 10f ; estimate
+cwrx rx vss 20f ; estimate: replica x to both restorers
 .ends tica

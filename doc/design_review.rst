@@ -117,3 +117,18 @@ The plan was reviewed before any circuit was designed, and read a second time la
      - blocks psrr
      - The tap is not filtered, because a 1 kHz corner on its 30 kohm needs about 5 nF. Instead the low-pass capacitor's bottom plate sits on 9/14 of vdd through a filter that matches nsink's, so the balun sees the loop's ripple on both inputs. The psrr sweep starts at 10 kHz.
      - Row psrr at every corner, from 10 kHz (release run). The row stays open above 30 MHz, where the inputs' ripple sets it (supply rejection note).
+   * - DR22
+     - A restorer that senses M1's gate-source voltage reads through 1/gm1, about 200 ohm, so each mV of its offset adds 5 uA of sink current. Mismatch of M1 against its quarter-size replica alone gives 2.5 mV at one sigma, and at 3 sigma a pair's x moves about 60 mV, past M1's 50 mV margin at ss_cold, on a dark die. The levels rows run without mismatch and cannot see it.
+     - blocks x_level on a dark die
+     - Open. The restorer of each pair compares x with the replica's rx (about 1 uA for each mV), and the levels bench runs 30 mismatch samples at tt and ss_cold. The restorer is not in the top yet (restorer note), so the new rows read the raw mismatch of the sinks, R1 and the replica.
+     - Rows x_level_a_mismatch and x_level_b_mismatch, 3 sigma of 30 samples at tt and ss_cold, both unmet and listed in ``signoff/pending``.
+   * - DR23
+     - During a 2 mA pulse boost falls near 0 V and x rises to vdd, so a restorer's sensed error is near 2 V for about 8 ns. An unclipped integrator settles where its average error is zero, which at 1 MHz is about 75 uA of wrong sink current.
+     - blocks recovery and burst once a restorer is placed
+     - Open. The restorer in ``benches/variants/restorer_in_top.patch`` takes its tail from a copy of M3 on x, so its error is clipped near 20 mV and it holds once x is about 0.15 V above rx.
+     - Row burst (20 pulses of 2 mA at 1 MHz) at every corner, on the circuit without a restorer until one is placed. ``make restorer-attempt``.
+   * - DR24
+     - A restorer slower than the low-pass adds a second high-pass whose tail, of opposite sign, stays over the comparator's 15 mV threshold for 50 to 90 us after a 50 uA ambient edge, and on a falling edge x drops 55 to 110 mV past M1's margin.
+     - blocks ambient steps
+     - Open. No restorer version so far meets the ambient step together with the settle checks of the pulse benches (restorer note).
+     - Row ambient_step at every corner, unmet and listed in ``signoff/pending``.

@@ -86,7 +86,7 @@ def test_booster_loop_without_crossing_fails(tmp_path):
     grid = np.logspace(3, 9, 50)
     healthy = 10.0 / (1 + 1j * grid / 1e6)
     dead = 0.1 / (1 + 1j * grid / 1e6)
-    for index in range(1, 7):
+    for index in range(1, len(stability.LOOPS) + 1):
         write_loop(tmp_path, index, dead if index == 2 else healthy, grid)
     with pytest.raises(SystemExit):
         stability.main(str(tmp_path))
@@ -96,9 +96,9 @@ def test_reference_below_unity_passes(tmp_path, capsys):
     grid = np.logspace(3, 9, 50)
     healthy = 10.0 / (1 + 1j * grid / 1e6)
     below = -0.5 / (1 + 1j * grid / 1e6)
-    for index in range(1, 7):
+    for index in range(1, len(stability.LOOPS) + 1):
         write_loop(tmp_path, index, below if index == 6 else healthy, grid)
     stability.main(str(tmp_path))
     out = capsys.readouterr().out
-    assert sum(line.startswith("pm_deg = ") for line in out.splitlines()) == 5
+    assert sum(line.startswith("pm_deg = ") for line in out.splitlines()) == len(stability.LOOPS) - 1
     assert "reference_no_crossing = 1" in out
