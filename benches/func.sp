@@ -1,7 +1,15 @@
-combiner function: four pulses at once against one pulse of their sum
+* combiner function: four pulses at once against one pulse of their sum
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp
+
+* dark inputs, the input 1 pulse 25 ns after the first, and a 50 ps step
+* func_ambient.sp includes this deck and sets its own values after it, since the last .param wins
+.param ambient=0 second=45n max_step=50p
+
+* the same in whole nanoseconds and picoseconds for the control block
+.csparam step_ps={max_step/1p} stop_ns={second/1n+25} second_ns={second/1n} top_ns={second/1n+23}
+.csparam settle_from_ns={second/1n-6} settle_to_ns={second/1n-4} base_from_ns={second/1n-2}
 
 vdd vdd 0 {vdd}
 vcat cat 0 3
@@ -12,12 +20,18 @@ xpd2 in2 j2 cat photodiode
 xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
 
-* 5 uA on every input at 20 ns, then 20 uA on input 1 alone at 45 ns
-ipd1a cat j1 PULSE(0 5u 20n 2n 2n 1.8n 1u)
-ipd2 cat j2 PULSE(0 5u 20n 2n 2n 1.8n 1u)
-ipd3 cat j3 PULSE(0 5u 20n 2n 2n 1.8n 1u)
-ipd4 cat j4 PULSE(0 5u 20n 2n 2n 1.8n 1u)
-ipd1b cat j1 PULSE(0 20u 45n 2n 2n 1.8n 1u)
+* ambient light
+iamb1 cat j1 dc {ambient}
+iamb2 cat j2 dc {ambient}
+iamb3 cat j3 dc {ambient}
+iamb4 cat j4 dc {ambient}
+
+* 5 uA on every input at 20 ns, then 20 uA on input 1 alone, one pulse each
+ipd1a cat j1 PULSE(0 5u 20n 2n 2n 1.8n 1u 1)
+ipd2 cat j2 PULSE(0 5u 20n 2n 2n 1.8n 1u 1)
+ipd3 cat j3 PULSE(0 5u 20n 2n 2n 1.8n 1u 1)
+ipd4 cat j4 PULSE(0 5u 20n 2n 2n 1.8n 1u 1)
+ipd1b cat j1 PULSE(0 20u {second} 2n 2n 1.8n 1u 1)
 
 xdut in1 in2 in3 in4 outp outn vdd 0 tica
 xload outp outn vdd 0 comparator_load
@@ -27,8 +41,25 @@ xload outp outn vdd 0 comparator_load
 .control
 save v(outp) v(outn) v(xdut.sum) v(xdut.ref)
 
+* times reach tran and meas written as 45n, not 4.5e-08, which meas reads a rounding error lower
+* at a window edge on a time point that decides whether the next point is in
+set stop = "{$&stop_ns}n"
+set max_step = "{$&step_ps}p"
+set second = "{$&second_ns}n"
+set top = "{$&top_ns}n"
+set settle_from = "{$&settle_from_ns}n"
+set settle_to = "{$&settle_to_ns}n"
+set base_from = "{$&base_from_ns}n"
+
 * the edges take 2 ns, so a 50 ps step holds each peak to 0.01 %
-tran 50p 70n 0 50p
+tran 50p $stop 0 $max_step
+
+* a run that stops early leaves the later windows empty
+let run_end = time[length(time) - 1]
+if run_end < stop_ns * 0.999e-9
+  echo "error: the transient stopped at $&run_end s"
+  quit 1
+end
 
 * operating point
 * a failed op falls back to a short transient that leaves the 8 us low-pass unsettled
@@ -44,10 +75,10 @@ let diff = v(outp) - v(outn)
 meas tran base_a avg diff from=18n to=20n
 meas tran top_a max diff from=20n to=43n
 meas tran bottom_a min diff from=20n to=43n
-meas tran settle_b avg diff from=39n to=41n
-meas tran base_b avg diff from=43n to=45n
-meas tran top_b max diff from=45n to=68n
-meas tran bottom_b min diff from=45n to=68n
+meas tran settle_b avg diff from=$settle_from to=$settle_to
+meas tran base_b avg diff from=$base_from to=$second
+meas tran top_b max diff from=$second to=$top
+meas tran bottom_b min diff from=$second to=$top
 
 * the tail of the first pulse must have died, to 10 uV or 0.01 % of either peak
 let drift_uv = 1e6 * abs(base_b - settle_b)

@@ -100,9 +100,15 @@ Every target sets itself up on a fresh clone. The first target that runs Python 
 | startup | ratio, reference current and nsink after a supply ramp |
 | threshold | clamp_ua, the clamp threshold of input 1 from two ladders of pulses |
 | one_cell | zt_four_db and bw_four_mhz with one cell on each input, zt_one_db and bw_one_mhz with the four cells in parallel on input 1, combining_bw_ratio of the two bandwidths |
+| ac_ambient | the figures of ac with 50 uA of ambient light on every input, and zt of input 1 at 10 MHz from 0 to 100 uA of ambient light on every input (`zt_ambient.txt`, echoed without an equals sign, so that no other level is judged) |
+| func_ambient | the figures of func with 50 uA of ambient light on every input and the input 1 pulse 2 us after the first |
+| ambient_step | err_mv twice, 10 us after each 2 us ramp of a 50 uA step of ambient light on input 1 (err_rise_mv, err_fall_mv), out_excursion_mv and sum_excursion_mv |
+| burst | err_mv 1 us after the last of 20 pulses of 2 mA at 1 MHz on input 1, the shifts of ref and sum at that time, balun_gain from sum less ref at 1 MHz, and ref_part_mv, the output shift that the ref shift alone gives |
 | model | err_db, the command bench `model/fit.py`: it fits the channel model from runs of the blocks at the corner (`model/decks/`), writes `params.json` and holds the model's pulse peaks to the transistors' (`doc/model.rst`) |
 
-The ac, psrr, noise, linearity and overload benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder).
+The ac, psrr, noise, linearity, overload, ac_ambient and ambient_step benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder). The burst bench writes its output waveform too (`burst.txt`).
+
+ac_ambient.sp and func_ambient.sp include ac.sp and func.sp and set their own `.param` values after them, since the last `.param` wins. The ac and func benches themselves run dark, and func keeps its pulses 25 ns apart at a 50 ps step. func_ambient moves the input 1 pulse to 2 us after the first, because a dc restorer leaves an undershoot for up to about 1 us, and lets the step grow to 500 ps.
 
 Once the core is drawn, every bench above simulates its extracted netlist, in which the devices are renumbered. The benches therefore probe only the core's ports and the nets xa and xb, which are labelled in its top cell. The probes of devices inside the core are kept in the benches below, which are listed in `signoff/tica.toml` but feed no row. `signoff run` skips such benches, and `make probes CORNER=tt` runs them on the core's schematic.
 
