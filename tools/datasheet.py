@@ -23,6 +23,12 @@ FLAT_TOP = 22.9e-9
 RECOVERY_DELAY = 30e-9
 RECOVERY_BAND = 5e-3
 
+# ambient step bench timing
+STEP_REST_WINDOW = (0.5e-6, 1e-6)
+STEP_CHECKS = (13e-6, 35e-6)
+STEP_BAND = 5e-3
+AMBIENT_ZT_MIN_DB = 70
+
 SIZE = (6.4, 4.0)
 DPI = 100
 
@@ -73,26 +79,37 @@ def read_run(run):
         "pulse": {ua: read_curve(Path(run) / "spec/linearity/tt" / f"pulse_{ua}ua.txt") for ua in AMPLITUDES_UA},
         "overload": read_corners(run, "overload", "overload.txt"),
         "psrr": read_corners(run, "psrr", "psrr.txt"),
+        "ambient_zt": read_ambient_zt(run),
+        "ambient_step": read_corners(run, "ambient_step", "ambient_step.txt"),
     }
 
 
-def rest_level(time, value):
+def read_ambient_zt(run, corners=CORNERS):
+    """{corner: (ambient current in uA, zt in dBOhm)}, the currents rising from the first line."""
+    curves = read_corners(run, "ac_ambient", "zt_ambient.txt", corners)
+    for corner, (ambient_ua, _) in curves.items():
+        if len(ambient_ua) < 2 or not np.all(np.diff(ambient_ua) > 0):
+            raise DatasheetError(f"ac_ambient at {corner}: the ambient currents do not rise line by line: {ambient_ua.tolist()}")
+    return curves
+
+
+def rest_level(time, value, window=REST_WINDOW):
     """Time-weighted mean over the window before the pulse, as the bench's meas avg takes it."""
-    inside = (time >= REST_WINDOW[0]) & (time <= REST_WINDOW[1])
+    inside = (time >= window[0]) & (time <= window[1])
     if inside.sum() < 2:
-        raise DatasheetError(f"fewer than two points between {REST_WINDOW[0] * 1e9:g} and {REST_WINDOW[1] * 1e9:g} ns")
+        raise DatasheetError(f"fewer than two points between {window[0] * 1e9:g} and {window[1] * 1e9:g} ns")
     time, value = time[inside], value[inside]
     return float(np.sum((value[1:] + value[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
 
 
-def from_rest(curves):
+def from_rest(curves, window=REST_WINDOW, bench="overload"):
     """{corner: (time, output less its level before the pulse)}."""
     shifted = {}
     for corner, (time, output) in curves.items():
         try:
-            shifted[corner] = (time, output - rest_level(time, output))
+            shifted[corner] = (time, output - rest_level(time, output, window))
         except DatasheetError as error:
-            raise DatasheetError(f"overload at {corner}: {error}") from None
+            raise DatasheetError(f"{bench} at {corner}: {error}") from None
     return shifted
 
 
@@ -180,6 +197,35 @@ def plot_overload(curves, run_name, path):
     save(fig, axes, path)
 
 
+def plot_ambient_zt(curves, run_name, path):
+    fig, axes = figure("Transimpedance of input 1 at 10 MHz, ambient light on every input", run_name)
+    for corner, (ambient_ua, zt_db) in curves.items():
+        axes.plot(ambient_ua, zt_db, marker="o", markersize=3, label=corner)
+    axes.axhline(AMBIENT_ZT_MIN_DB, color="0.3", linestyle="--", linewidth=1)
+    axes.set_xlim(0, None)
+    axes.set_xlabel("Ambient current on each input (uA)")
+    axes.set_ylabel("Zt at 10 MHz (dBOhm)")
+    save(fig, axes, path)
+
+
+def plot_ambient_step(curves, run_name, path):
+    fig, axes = figure("Output during a 50 uA ambient step on input 1", run_name)
+    limit_mv = STEP_BAND * 1e3
+    axes.axhspan(-limit_mv, limit_mv, color="0.85", label=f"within {limit_mv:g} mV of rest")
+    for number, instant in enumerate(STEP_CHECKS):
+        axes.axvline(instant * 1e6, color="0.3", linestyle="--", linewidth=1, label="10 us after each ramp" if number == 0 else None)
+    for corner, (time, error) in curves.items():
+        axes.plot(time * 1e6, error * 1e3, label=corner)
+
+    # the ramps move the output by hundreds of millivolts against a band of a few, as in the overload plot
+    axes.set_yscale("symlog", linthresh=2 * limit_mv, linscale=2)
+    plain_ticks(axes.yaxis, [-1000, -100, -limit_mv, 0, limit_mv, 100, 1000])
+    axes.set_xlim(0, None)
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("outp - outn from rest (mV)")
+    save(fig, axes, path)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Waveform plots of the datasheet from a signoff run folder.")
     parser.add_argument("--run", type=Path, default=RUN, help="signoff run folder (default: build/signoff/tica)")
@@ -190,6 +236,7 @@ def main(argv):
     try:
         data = read_run(args.run)
         recovery = from_rest(data["overload"])
+        step = from_rest(data["ambient_step"], STEP_REST_WINDOW, "ambient_step")
     except DatasheetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -200,7 +247,9 @@ def main(argv):
     plot_pulse(data["pulse"], args.run_name, args.out / "pulse.png")
     plot_overload(recovery, args.run_name, args.out / "overload.png")
     plot_psrr(data["psrr"], args.run_name, args.out / "psrr.png")
-    print(f"zt.png, noise_density.png, pulse.png, overload.png and psrr.png in {args.out}")
+    plot_ambient_zt(data["ambient_zt"], args.run_name, args.out / "ambient_zt.png")
+    plot_ambient_step(step, args.run_name, args.out / "ambient_step.png")
+    print(f"zt.png, noise_density.png, pulse.png, overload.png, psrr.png, ambient_zt.png and ambient_step.png in {args.out}")
     return 0
 
 
