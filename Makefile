@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := op levels ac psrr noise offset linearity overload power func stability startup threshold one_cell
+BENCHES := op levels ac psrr noise offset linearity overload overload_hard power func stability startup threshold one_cell
 
 # python from the project's own environment, made from requirements.txt on first use
 # signoff's post scripts call python3, so the environment comes first on the path

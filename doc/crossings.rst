@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The five locked corners do not reach every combination that the specification's ranges allow. ``make crossings`` runs the shortest bench of each block at 24 crossings: ss and ff at both temperature ends (-40 and 105 C) and both supply ends (1.62 and 1.98 V), sf and fs at both temperature ends at 1.62 V, each with resistors and capacitors both low and high. The corners are in ``benches/crossings.toml``, and the benches are those of ``signoff/tica.toml`` that hold its rows (op, levels, ac, noise, stability, startup, linearity, overload and func). Every run simulates the extracted core with the other blocks as schematics. ``tools/crossings.py`` runs six at once, writes every printed figure to ``build/crossings/table.md`` and marks each figure that misses a row binding at every corner. Offset, power and the spread are rows of the typical corner and are not judged here.
+The five locked corners do not reach every combination that the specification's ranges allow. ``make crossings`` runs the shortest bench of each block at 24 crossings: ss and ff at both temperature ends (-40 and 105 C) and both supply ends (1.62 and 1.98 V), sf and fs at both temperature ends at 1.62 V, each with resistors and capacitors both low and high. The corners are in ``benches/crossings.toml``, and the benches are those of ``signoff/tica.toml`` that hold its rows (op, levels, ac, noise, stability, startup, linearity, overload, overload_hard and func). The runs recorded below predate overload_hard. Every run simulates the extracted core with the other blocks as schematics. ``tools/crossings.py`` runs six at once, writes every printed figure to ``build/crossings/table.md`` and marks each figure that misses a row binding at every corner. Offset, power and the spread are rows of the typical corner and are not judged here.
 
 First cut
 ---------

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 LIMITS = "signoff/tica.toml"
 OUT = "build/crossings"
-BENCHES = ["op", "levels", "ac", "psrr", "noise", "stability", "startup", "linearity", "overload", "func"]
+BENCHES = ["op", "levels", "ac", "psrr", "noise", "stability", "startup", "linearity", "overload", "overload_hard", "func"]
 MAX_JOBS = 6
 LOGS = ("run.log", "post.log")
 
