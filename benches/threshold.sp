@@ -29,7 +29,9 @@ xload outp outn vdd 0 comparator_load
 .control
 save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id] v(in1)
 set keep = $curplot
-let gap = 15n
+
+* pulses 20 ns apart, since at ss_hot the input is back within 0.1 mV of rest only about 16 ns after the start of a 3 mA pulse
+let gap = 20n
 
 * two ladders of eight pulses in one run each, the first from 100 uA to 3 mA, which must bracket the
 * threshold, and the second inside the step of the first that crosses it
@@ -50,7 +52,7 @@ foreach ladder 1 2
   end
 
   * the edges take 2 ns, and a 100 ps step moves the threshold by less than 0.01 % from a 50 ps one
-  tran 100p 121n 0 100p
+  tran 100p 161n 0 100p
 
   let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
   meas tran in_first avg v(in1) from=0.5n to=1n

@@ -58,7 +58,7 @@ xm1r rx rgate rin rin sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.9 as=2.9
 xd1r rgate rgate rmid rmid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 ; booster load copy
 xd2r rmid rmid vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xmsp rgate pbd vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.7 nf=1 ad=3.77 as=3.77 pd=26.6 ps=26.6 ; a quarter of the booster load current, 28 uA
-xmrc vss vclamp rin rin sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=3 ad=4.18 as=4.18 pd=29.8 ps=29.8 ; clamp at 1/4, so the replica sees what a clamp takes at rest
+xmrc vss vclamp rin rin sky130_fd_pr__pfet_01v8 w=250 l=0.18 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5 ; clamp at 1/4, so the replica sees what a clamp takes at rest
 
 * replica of the first combiner: 8 units of r1 for a quarter of twice the current
 xr1r1 vdd r1n1 vdd sky130_fd_pr__res_high_po w=2 l=5.53
