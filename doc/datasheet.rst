@@ -281,8 +281,12 @@ those of the release run.
      - 445
 
 The output is already at its limit well below the threshold, so the clamp shapes the recovery from an overload
-and not the pulse peak. During a 2 mA pulse the clamp takes 1.53 to 1.81 mA and the input rises 0.68 to 0.93 V
-(overload bench, release run).
+and not the pulse peak. During a 2 mA pulse the clamp takes 1.52 to 1.81 mA and the input rises 0.64 to 0.90 V.
+A 20 mA pulse takes the input to 1.49 V (ff_hot) to 1.82 V (ss_cold), which is at most 0.20 V over vdd, and the
+output is back within 4.0 mV of its baseline 30 ns later. These figures come from ``signoff sim`` of the overload
+and overload_hard benches at the five corners on 2026-12-21, with the clamp of 1000/0.18
+(``doc/notes/clamp-hard-overload.rst``). The threshold values above are those of the release run, with the clamp
+of 100/0.15. With the present clamp the same bench gives 925, 680, 1238, 1123 and 564 uA.
 
 Combining against one large cell
 --------------------------------
@@ -468,6 +472,7 @@ Known limits
   three attempts in ``doc/notes/noise-stretch.rst``.
 - The supply rejection is missed above 30 MHz (+9.8 dB at ss_cold), out of reach without a quiet supply for the
   input stages (``doc/notes/supply-rejection.rst``).
-- During a 2 mA overload the input comes to within 30 mV of a 1.62 V supply at ss_cold (``doc/notes/clamp-rest.rst``).
+- A 20 mA pulse takes the input to 1.961 V at ss, 1.98 V, -40 C with low resistors, outside the locked corners,
+  against the 1.98 V that the gate of M2 takes (``doc/notes/clamp-hard-overload.rst``).
 - The model is fitted without mismatch, so its offset is the systematic one. The mismatch offset is given by the
   offset row.

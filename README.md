@@ -94,6 +94,7 @@ Every target sets itself up on a fresh clone. The first target that runs Python 
 | offset | vos_mv from a transient |
 | linearity | dev_pct for input 1 alone and for four inputs sharing, v(sum) and balun tail margin at the 60 uA peak, clamp current at rest and clamp_share_pct, the clamp's added current over 60 uA (post script `benches/linearity.py`) |
 | overload | err_mv, nsink and sum excursions, the input's rise and the clamp's peak current |
+| overload_hard | in_peak_v, the peak of input 1 during a 20 mA pulse on it, in_over_vdd_v, that peak over vdd, and err_mv 30 ns after the pulse |
 | power | p_mw from a transient |
 | func | signed peaks and combine_pct |
 | stability | pm_deg of the four booster loops and the replica loop, peak return ratio of the reference loop (post script `benches/stability.py`) |
