@@ -165,7 +165,7 @@ maximum step of ngspice, which is the print step of 10 ps. The edges of the benc
    * - overload
      - The same run at a 50 ps step.
    * - threshold
-     - Two transients of eight pulses 15 ns apart at a 100 ps step in place of ten runs of a bisection. The first
+     - Two transients of eight pulses 15 ns apart (20 ns since the clamp for 20 mA) at a 100 ps step in place of ten runs of a bisection. The first
        steps from 100 uA to 3 mA in equal steps on a log scale, the second divides the step that crosses a tenth in
        nine, and the threshold is interpolated on log scales between the two pulses on either side.
    * - model
