@@ -63,7 +63,7 @@ def test_corners_reach_both_ends():
 def test_configuration_lists_every_block():
     config = tomllib.loads((ROOT / "signoff" / "tica.toml").read_text())
     cells = set(config["library"]["cells"])
-    assert cells == {"core", "clamp", "comb2", "lpf", "balun", "bias"}
+    assert cells == {"core", "restore", "clamp", "comb2", "lpf", "balun", "bias"}
     for cell in cells:
         assert (ROOT / "circuits" / f"{cell}.sp").is_file()
 
