@@ -120,15 +120,15 @@ The plan was reviewed before any circuit was designed, and read a second time la
    * - DR22
      - A restorer that senses M1's gate-source voltage reads through 1/gm1, about 200 ohm, so each mV of its offset adds 5 uA of sink current. Mismatch of M1 against its quarter-size replica alone gives 2.5 mV at one sigma, and at 3 sigma a pair's x moves about 60 mV, past M1's 50 mV margin at ss_cold, on a dark die. The levels rows run without mismatch and cannot see it.
      - blocks x_level on a dark die
-     - Open. The restorer of each pair compares x with the replica's rx (about 1 uA for each mV), and the levels bench runs 30 mismatch samples at tt and ss_cold. The restorer is not in the top yet (restorer note), so the new rows read the raw mismatch of the sinks, R1 and the replica.
-     - Rows x_level_a_mismatch and x_level_b_mismatch, 3 sigma of 30 samples at tt and ss_cold, both unmet and listed in ``signoff/pending``.
+     - Each pair's restorer compares x with the replica's rx, and a dark restorer rests with its sinks off, so its own offset cannot pull a dark x down. The levels bench also runs 30 mismatch samples at tt and ss_cold. The restorer only adds sink current, so a pair whose x sits below rx keeps the mismatch of the sinks, R1 and the replica (restorer note).
+     - Row x_level at every corner, met. Rows x_level_a_mismatch and x_level_b_mismatch, 3 sigma of 30 samples at tt and ss_cold, unmet and listed in ``signoff/pending``.
    * - DR23
      - During a 2 mA pulse boost falls near 0 V and x rises to vdd, so a restorer's sensed error is near 2 V for about 8 ns. An unclipped integrator settles where its average error is zero, which at 1 MHz is about 75 uA of wrong sink current.
-     - blocks recovery and burst once a restorer is placed
-     - Open. The restorer in ``benches/variants/restorer_in_top.patch`` takes its tail from a copy of M3 on x, so its error is clipped near 20 mV and it holds once x is about 0.15 V above rx.
-     - Row burst (20 pulses of 2 mA at 1 MHz) at every corner, on the circuit without a restorer until one is placed. ``make restorer-attempt``.
+     - blocks recovery and burst
+     - The error is clipped at the pair's tail current, and a dark restorer rests on its floor, where a pulse's push does not reach the sinks. The hold is not built, and with ambient light a 2 mA pulse still moves the output by 10 to 51 mV 30 ns after its peak (restorer note).
+     - Rows recovery, recovery_hard and burst at every corner, met. The hold is listed in ``signoff/pending``.
    * - DR24
      - A restorer slower than the low-pass adds a second high-pass whose tail, of opposite sign, stays over the comparator's 15 mV threshold for 50 to 90 us after a 50 uA ambient edge, and on a falling edge x drops 55 to 110 mV past M1's margin.
      - blocks ambient steps
-     - Open. No restorer version so far meets the ambient step together with the settle checks of the pulse benches (restorer note).
-     - Row ambient_step at every corner, unmet and listed in ``signoff/pending``.
+     - The restorer crosses over near 1 MHz with 50 uA of ambient, and its floor keeps ctl near the sinks' threshold in the dark, so an ambient edge is taken up within about 1 us.
+     - Row ambient_step at every corner.

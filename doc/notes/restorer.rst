@@ -2,68 +2,65 @@ DC restorer
 ===========
 
 Ambient light takes its share of each input's fixed sink, so M1 carries less, x rises and M3 loses current. With
-50 uA of dc into every input the transimpedance falls to 68.8 dBOhm at ss_hot. A dc restorer for each pair is to
-hold x at the replica's rx by adding sink current at the pair's two inputs. It is not yet part of the top: every
-version below breaks the settle checks of the locked linearity rows. The block and its placement are kept as a
-design experiment in ``benches/variants/restorer_in_top.patch``, which ``make restorer-attempt`` applies to a copy
-of the project.
+50 uA of dc into every input the transimpedance fell to 63.9 dBOhm at ss_hot on the extracted core (``signoff sim``
+of the ac_ambient bench, 2026-12-21). Each pair now has a restorer (``circuits/restore.sp``) that holds its x at
+the replica's rx by adding sink current at the pair's two inputs.
 
 Circuit
 -------
 
-The restorer is an integrator around the pair's x. An nfet_01v8 pair compares x with rx. Its tail is a copy of
-M3 at a few hundred nanoamperes, a stack of two pfet_01v8_lvt with their gates on rx and on x, so the tail
-current falls as x rises above rx and is gone once x is about 0.15 V up. A 2 mA pulse, which lifts x to vdd,
-therefore holds the integrator, and a positive error is clipped near 20 mV, where the tail has fallen by half.
-The pair drives a symmetrical load (three mirrors) into a Miller integrator, whose input sits at the level of the
-load's nfet mirror, so the mirrors see equal drains at any output level. The output drives one nfet sink at each
-of the pair's inputs.
+An nfet_01v8 pair compares x with rx. Its tail, 0.5 to 0.9 uA from an lvt pfet on rx, clips the error, so that a
+pulse or an overload can move the integrator at no more than the tail current. The pair drives a symmetrical load
+(an lvt pfet mirror on each side and an nfet mirror) into 0.65 pF on ctl, which is the gate of one nfet sink at
+each input of the pair. The rx side of the pair is 5 % wider, so the loop holds x 2 to 4 mV above rx.
 
-The pair's x side is 10 % narrower, so the loop holds x about 3 mV above rx and a dark pair's restorer is off.
-In the schematic at tt the restorer holds x within 0.07 mV of rx from 0 to 100 uA of ambient on both inputs of a
-pair, at every corner.
+A dark pair's x sits within about 1 mV of rx at every corner, below that target, so a dark restorer turns its sinks
+off. ctl then rests on a floor: a follower holds it where a copy of the sinks carries about 20 nA, and the sinks
+carry 13 to 58 nA. From there an ambient edge reaches the sinks' working range after a small swing of ctl. The
+sinks are near weak inversion for the same reason.
 
-Attempts
---------
+The loop is broken between ctl and the sinks' gate, which are separate ports joined in ``circuits/tica.sp``, and
+the stability bench probes it with 50 uA of ambient on every input. Its phase margin is 52 to 62 deg on the
+schematic netlists.
 
-All figures are on the schematic netlists, from ``signoff sim`` runs of 2026-12-21.
+Failures met on the way
+-----------------------
 
-.. list-table::
-   :header-rows: 1
+All figures below are on the schematic netlists, from ``signoff sim`` runs of 2026-12-21.
 
-   * - Version
-     - Result
-   * - Symmetrical load into a grounded 2 pF integrator, sinks undegenerated, restorer trimming a dark pair
-       from a few microamperes (the replica's r1 units 2.5 % longer)
-     - The output mirror's drain sits 0.7 V from its diode's, which offsets the loop by 0.5 mV at tt and 4.7 mV
-       at ff_hot. func fails its settle check at tt (91 uV against 10 uV).
-   * - Miller integrator with 1 pF from its output to vss
-     - Offset under 0.1 mV at every corner. func still fails its settle check at tt (21 uV). The ambient step
-       leaves 7.5 and 6.0 mV at 10 us after the rising and falling edges (limit 5 mV), and the restorer loop has
-       30 deg of phase margin with 50 uA of ambient on every input.
-   * - Gate lines of the mirrors slowed with 0.6, 0.3 and 0.3 pF, to equal the delays of the one-mirror and
-       two-mirror paths
-     - func passes at tt (7.5 uV). The ambient step leaves 8.4 and 5.6 mV, and the phase margin with ambient
-       falls to 14 deg at tt and 3 deg at ff_cold, because the slowed mirrors put a pole near 400 kHz.
-   * - Sinks in strong inversion (8/2) and a 3 pF integrator, so the loop runs at most three times faster in
-       sunlight than dark
-     - Phase margin 52 to 59 deg with ambient at tt, ss_cold and ff_cold. func fails its settle check at
-       ff_cold (14.5 uV), and linearity at tt, ss_cold and ff_cold (11.2 to 15.8 uV). The ambient step leaves
-       23.9 and 15.1 mV. x_level under mismatch (30 samples at tt) is 1.6 to 1.7 % at 3 sigma against 1 %,
-       because the pair and its long mirrors add about 2.6 mV of offset at one sigma.
-   * - The same with the trim removed, so that a dark pair's restorer is off
-     - func passes at every corner, but linearity still fails its settle check at tt, ss_cold and ff_cold (10.3
-       to 12.8 uV). The drift before
-       each pulse grows with the pulse before it (1.7 uV after 10 uA, 10.3 uV after 60 uA at tt, against at most
-       2.3 uV without the restorers), so the restorer disturbs the output after a pulse even when its sinks
-       carry nothing. Filtering rx at the restorer with 100 kohm and 0.5 pF did not change it.
+- A restorer whose pair was stacked over a copy of M3 on x, so that its tail would fall as x rose, added 11 to
+  90 uV of drift to the settle checks of the linearity and func benches, against their 10 uV. The copy let a normal
+  pulse move the tail, and the pair's source then settled over tens of nanoseconds and pulled x back through the
+  pair's gate. The tail is now a fixed current.
+- A pair of 8 um2 still moved the output by up to 11.9 uV 20 ns after a 60 uA pulse at ss_hot, with the sinks held
+  off, because the charge that its gate takes from x during the pulse returns afterwards. The pair is 4 um2, which
+  gives at most 6.6 uV at any corner.
+- A 100 kohm and 0.5 pF filter between x and the pair moved the same charge back to x more slowly and changed
+  nothing.
+- With regular-vt pfet mirror diodes the pair had 10 mV of drain room at ff_hot and its gain collapsed, so x stood
+  28 to 60 mV above rx with 50 uA of ambient. The diodes are lvt.
+- A grounded integrator behind a Miller stage had no systematic offset but wound up in the dark: its internal node
+  ran to the rail, and an ambient step waited about 5 us for it, which left 49 to 138 mV of error 10 us after the
+  rising edge. A grounded integrator needs no anti-windup, and its offset against the level of ctl is 1 to 2 mV.
+- A floor where the sinks carried about 1 uA moved the output by 10 to 12 uV after pulses at ss_cold and ff_cold,
+  because the floor returns from a pulse's push with a time constant of microseconds. The floor is tens of nA.
+- Sinks in strong inversion (8/2) needed 0.37 V of ctl swing at ff_hot from the floor to 50 uA, which left 24 to 40 mV
+  of error at 10 us. The sinks are 16/1.
 
 Open
 ----
 
-The path by which an idle restorer moves the output for tens of nanoseconds after a pulse has not been found.
-The two dark-die behaviours that the rows want also pull apart: the ambient step needs a restorer that is fast at
-the onset of light, and x_level under mismatch needs one that trims in both directions on a dark die, while the
-pulse benches need a dark restorer that does not respond to pulses. The rows ambient_zt, ambient_bw,
-ambient_function, ambient_step and x_level under mismatch stay in ``signoff/pending`` until a restorer is in the
-top.
+- The restorer only adds sink current. A pair whose x sits below the replica's on a dark die keeps that mismatch,
+  0.6 % at one sigma from the sinks, R1 and the replica, so x_level under mismatch is 2.1 to 2.3 % at 3 sigma
+  against 1 % at tt (extracted core). Three versions that trimmed both ways from a standing current of a few
+  microamps in the dark were tried on the way: each responded to the pulses of the linearity and func benches
+  (drift of 10 to 91 uV against the 10 uV of their checks) or, slowed down to avoid that, missed the ambient step by
+  up to 24 mV.
+- The hold while x is far from the replica is not built. A comparator of a copy of M3 on x against an eighth of it
+  on rx, coupled through 70 fF to a switch on the tail, never tripped: its output stayed within 30 mV of vss during
+  a 2 mA pulse. With 50 uA of ambient on both inputs of a pair, a 2 mA pulse leaves the output 10 to 51 mV off its
+  baseline 30 ns after the peak, and 22 to 56 mV at 100 ns. Most of it builds up after the pulse, while the pair's
+  mirrors settle, so a hold would have to last about 100 ns past the overload. A dark restorer rests on its floor, so the dark rows recovery, recovery_hard and
+  burst are not moved.
+- The error is clipped at the tail current, which is the pair's full swing of about 2nVt (65 to 90 mV), not at
+  20 mV.
