@@ -22,7 +22,7 @@ xna dn dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 
 xnc ctl dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integrator
-xci ctl vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 ; 0.55 pF, 50 to 58 deg of margin with 50 uA of ambient
+xci ctl vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF, 52 to 61 deg of margin with 50 uA of ambient
 
 * floor
 * in the dark ctl rests where a sink copy carries tens of nA, not at vss, so an ambient edge does not wait for ctl to

@@ -1,22 +1,24 @@
 # Four-input transimpedance combining amplifier
 
-A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the photocurrents of four 2 pF avalanche-photodiode cells into one differential voltage at more than 70 dBOhm, without the bandwidth loss of one large cell, and drives the on-chip timing comparator. Each input has a regulated-cascode (RGC) current buffer and its own clamp. Pairs of buffers meet on the load resistor of a first combiner, whose cascoded transconductor feeds a second combiner that joins the pairs, and a resistively loaded balun turns the sum into a differential output. The balun's other input is the sum's own DC level through an RC low-pass, so no reference voltage is needed and every offset ahead of the balun is removed. The low-pass capacitor sits on a copy of the supply ripple that the bias loop puts on the sum, so the balun rejects it. The supply is 1.62 to 1.98 V over -40 to 105 C.
+A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the photocurrents of four 2 pF avalanche-photodiode cells into one differential voltage at more than 70 dBOhm, without the bandwidth loss of one large cell, and drives the on-chip timing comparator. Each input has a regulated-cascode (RGC) current buffer and its own clamp. Pairs of buffers meet on the load resistor of a first combiner, whose cascoded transconductor feeds a second combiner that joins the pairs, and a resistively loaded balun turns the sum into a differential output. The balun's other input is the sum's own DC level through an RC low-pass, so no reference voltage is needed and every offset ahead of the balun is removed. The low-pass capacitor sits on a copy of the supply ripple that the bias loop puts on the sum, so the balun rejects it. A dc restorer for each pair of inputs takes ambient light off the first combiner's summing node, and each clamp holds a 20 mA pulse within the ratings of the 1.8 V devices. The supply is 1.62 to 1.98 V over -40 to 105 C.
 
 ```
- in1 --+-- clamp
+ in1 --+-- clamp, restorer a sink
        +-- rgc1 --+
- in2 --+-- clamp  +-- comb1a (R1, M3) --+                        +--[ lpf ]--+
-       +-- rgc2 --+                     |                        |           |
- in3 --+-- clamp                        +-- comb2 (R4) -- sum ---+-- balun --+
+ in2 --+-- clamp, restorer a sink
+       +-- rgc2 --+-- comb1a (R1, M3) --+                        +--[ lpf ]--+
+                  x <-> restorer a      |                        |           |
+ in3 --+-- clamp, restorer b sink       +-- comb2 (R4) -- sum ---+-- balun --+
        +-- rgc3 --+                     |                           |    |
- in4 --+-- clamp  +-- comb1b (R1, M3) --+                         outp  outn --> comparator
-       +-- rgc4 --+
- bias: constant-gm reference with start-up, replica loop for the sinks, filtered bias lines
+ in4 --+-- clamp, restorer b sink       |                         outp  outn --> comparator
+       +-- rgc4 --+-- comb1b (R1, M3) --+
+                  x <-> restorer b
+ bias: constant-gm reference with start-up, replica loop for the sinks and its rx for the restorers, filtered bias lines
 ```
 
 `doc/datasheet.rst` is the datasheet: ports, operating conditions, every characteristic with its source and run, the clamp threshold, the bandwidth gained by combining, the channel model, the walk error and the main curves.
 
-The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The clamps, the second combiner, the low-pass, the balun and the bias block stay schematic. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
+The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The restorers, the clamps, the second combiner, the low-pass, the balun and the bias block stay schematic. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
 
 ![The drawn core](doc/core.png)
 
@@ -87,7 +89,7 @@ Every target sets itself up on a fresh clone. The first target that runs Python 
 | Bench | Figures |
 |---|---|
 | op | rest levels of the top-level nets and of x in both pairs, the bias lines into the core, headroom of the booster source and M1, branch currents outside the core |
-| levels | clamp_rest_ua of each clamp, sum_err_pct of sum against 32/49 of vdd, x_err_pct of each pair against the replica, sink_margin_mv of the replica's sink and cascode |
+| levels | clamp_rest_ua of each clamp, sum_err_pct of sum against 32/49 of vdd, x_err_pct of each pair against the replica (and xa_err_pct, xb_err_pct for the 30 mismatch samples at tt and ss_cold), sink_margin_mv of the replica's sink and cascode |
 | ac | zt_db and bw_mhz of each input, zt_spread_db, booster gain and input impedance of input 1 |
 | psrr | psrr_db, the worst differential output over a ripple on vdd from 10 kHz to 1 GHz with the inputs dark, its frequency, and its value at 100 kHz, 1, 10 and 100 MHz |
 | noise | in_ua of each input, integrated contributions by block (post script `benches/noise.py`), a lone res_high_po against 4kT/R |
@@ -97,7 +99,7 @@ Every target sets itself up on a fresh clone. The first target that runs Python 
 | overload_hard | in_peak_v, the peak of input 1 during a 20 mA pulse on it, in_over_vdd_v, that peak over vdd, and err_mv 30 ns after the pulse |
 | power | p_mw from a transient |
 | func | signed peaks and combine_pct |
-| stability | pm_deg of the four booster loops and the replica loop, peak return ratio of the reference loop (post script `benches/stability.py`) |
+| stability | pm_deg of the four booster loops, the replica loop and the two restorer loops (these with 50 uA of ambient light on every input), peak return ratio of the reference loop (post script `benches/stability.py`) |
 | startup | ratio, reference current and nsink after a supply ramp |
 | threshold | clamp_ua, the clamp threshold of input 1 from two ladders of pulses |
 | one_cell | zt_four_db and bw_four_mhz with one cell on each input, zt_one_db and bw_one_mhz with the four cells in parallel on input 1, combining_bw_ratio of the two bandwidths |
@@ -111,7 +113,7 @@ The ac, psrr, noise, linearity, overload, ac_ambient and ambient_step benches al
 
 ac_ambient.sp and func_ambient.sp include ac.sp and func.sp and set their own `.param` values after them, since the last `.param` wins. The ac and func benches themselves run dark, and func keeps its pulses 25 ns apart at a 50 ps step. func_ambient moves the input 1 pulse to 2 us after the first, because a dc restorer leaves an undershoot for up to about 1 us, and lets the step grow to 500 ps.
 
-Once the core is drawn, every bench above simulates its extracted netlist, in which the devices are renumbered. The benches therefore probe only the core's ports and the nets xa and xb, which are labelled in its top cell. The probes of devices inside the core are kept in the benches below, which are listed in `signoff/tica.toml` but feed no row. `signoff run` skips such benches, and `make probes CORNER=tt` runs them on the core's schematic.
+Once the core is drawn, every bench above simulates its extracted netlist, in which the devices are renumbered. The benches therefore probe only the core's ports, among them xa and xb, the summing nodes of the two pairs. The probes of devices inside the core are kept in the benches below, which are listed in `signoff/tica.toml` but feed no row. `signoff run` skips such benches, and `make probes CORNER=tt` runs them on the core's schematic.
 
 | Bench | Figures |
 |---|---|
