@@ -2,6 +2,7 @@
 .include ../circuits/bias.sp
 .include ../circuits/clamp.sp
 .include ../circuits/comb2.sp
+.include ../circuits/restore.sp
 .include photodiode.sp
 
 vdd vdd 0 {vdd}
@@ -20,12 +21,14 @@ xpd4 in4 j4 cat photodiode
 * core, each booster output joined to its m1 gate
 xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib xa xb nsink ncas pboost pcas vdd 0 core
 
-* clamps, bias with both loops closed
+* clamps, bias with both loops closed, restorers
 xclamp1 in1 vclamp 0 clamp
 xclamp2 in2 vclamp 0 clamp
 xclamp3 in3 vclamp 0 clamp
 xclamp4 in4 vclamp 0 clamp
 xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
+xrestorea xa rx in1 in2 ctla ctla vdd 0 restore
+xrestoreb xb rx in3 in4 ctlb ctlb vdd 0 restore
 
 * pair currents into the second combiner
 vpaira ia ia_load 0
@@ -45,6 +48,9 @@ cwb1 boost1 0 20f
 cwb2 boost2 0 20f
 cwb3 boost3 0 20f
 cwb4 boost4 0 20f
+cwxa xa 0 10f
+cwxb xb 0 10f
+cwrx rx 0 20f
 
 .control
 op

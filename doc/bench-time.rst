@@ -207,3 +207,12 @@ tt and ss_hot on the extracted core. The largest differences of their figures ar
      - 0.6 %, within the 1.3 % of the old bisection
    * - model err_db
      - 0.0023 dB
+
+Benches for ambient light and hard overloads
+--------------------------------------------
+
+The benches added with the ambient light rows were not timed with ``tools/bench_time.sh``. ``signoff sim`` on
+2026-12-21 reported the following CPU times at tt on the extracted core, with three runs sharing the machine and
+before the restorers were placed: ac_ambient 35.0 s, func_ambient 51.0 s, ambient_step 43.7 s and burst 49.6 s.
+At ss_hot they took 40.9, 53.0, 44.4 and 51.0 s. The levels bench now also runs 30 mismatch samples at tt and at
+ss_cold for the x level rows under mismatch.

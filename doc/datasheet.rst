@@ -9,21 +9,25 @@ combiner, whose cascoded transconductor feeds a second combiner that joins the p
 balun turns the sum into the differential output. The balun's other input is the sum's own DC level through an
 RC low-pass of 20 kHz, so no reference voltage is needed and every offset ahead of the balun is removed. The
 low-pass capacitor sits on a copy of the supply ripple that the bias loop puts on the sum, so the balun rejects it.
+A dc restorer for each pair of inputs takes ambient light off the first combiner's summing node, and each clamp
+holds a 20 mA pulse within the ratings of the 1.8 V devices.
 
 .. code-block:: text
 
-    in1 --+-- clamp
+    in1 --+-- clamp, restorer a sink
           +-- rgc1 --+
-    in2 --+-- clamp  +-- comb1a (R1, M3) --+                        +--[ lpf ]--+
-          +-- rgc2 --+                     |                        |           |
-    in3 --+-- clamp                        +-- comb2 (R4) -- sum ---+-- balun --+
+    in2 --+-- clamp, restorer a sink
+          +-- rgc2 --+-- comb1a (R1, M3) --+                        +--[ lpf ]--+
+                     x <-> restorer a      |                        |           |
+    in3 --+-- clamp, restorer b sink       +-- comb2 (R4) -- sum ---+-- balun --+
           +-- rgc3 --+                     |                           |    |
-    in4 --+-- clamp  +-- comb1b (R1, M3) --+                         outp  outn --> comparator
-          +-- rgc4 --+
-    bias: constant-gm reference with start-up, replica loop for the sinks, filtered bias lines
+    in4 --+-- clamp, restorer b sink       |                         outp  outn --> comparator
+          +-- rgc4 --+-- comb1b (R1, M3) --+
+                     x <-> restorer b
+    bias: constant-gm reference with start-up, replica loop for the sinks and its rx for the restorers, filtered bias lines
 
-The four RGC buffers and the two first combiners form the drawn core. The clamps, the second combiner, the
-low-pass, the balun and the bias block are schematics. Every block is a SPICE subcircuit in ``circuits/``.
+The four RGC buffers and the two first combiners form the drawn core. The restorers, the clamps, the second
+combiner, the low-pass, the balun and the bias block are schematics. Every block is a SPICE subcircuit in ``circuits/``.
 
 Ports
 -----
@@ -111,14 +115,16 @@ both resistor corners) are recorded in ``doc/crossings.rst``.
 Characteristics
 ---------------
 
-Every transistor figure below comes from the release run of ``signoff/tica.toml`` of 2026-12-21, which simulated
+Every transistor figure below comes from the last release run of ``signoff/tica.toml`` of 2026-12-21, on the
+design with the restorers and the clamps for 20 mA, which simulated
 the extracted core (capacitance only, 460 devices) with the other blocks as schematics with their junction areas
 and estimated wire loads. signoff labels such rows "met on the schematic" because those blocks have no layout.
 Model figures come from the model fitted in the same run, and layout figures from ``signoff run
 signoff/core.toml`` of 2026-12-21. The rows down to the transimpedance spread are those of the specification.
 Below them come the core's area and bandwidth from its own configuration, and the project's rows, each added for
 a finding of the design review, of the crossings or of the work past the specification. The supply rejection row
-is missed above 30 MHz and is recorded as out of reach after three attempts (see Supply rejection).
+is missed above 30 MHz and is recorded as out of reach after three attempts (see Supply rejection). The ambient
+step at ss_hot and x under mismatch are missed and listed in ``signoff/pending`` (see Ambient light and overloads).
 
 .. list-table::
    :header-rows: 1
@@ -131,42 +137,42 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - Source
    * - Transimpedance of each input at 10 MHz (dBOhm)
      - at least 70
-     - 72.54
+     - 72.51
      - ff_hot
      - extracted core
    * - Bandwidth of each input at -3 dB (MHz)
      - at least 140
-     - 153.2
+     - 148.6
      - ss_hot
      - extracted core
    * - Differential output offset, 3 sigma of 30 mismatch samples (mV)
      - within 15
-     - 10.22
+     - -10.03
      - tt
      - extracted core
    * - Input-referred noise, output noise from 1 MHz to 1 GHz over the 10 MHz transimpedance (uA rms)
      - at most 0.4
-     - 0.323
+     - 0.344
      - ff_hot
      - extracted core, from .noise
    * - Pulse peak from its best-fit line, 10 to 60 uA (%)
      - at most 5
-     - 3.52
+     - 3.45
      - ss_hot
      - extracted core
    * - Output from its baseline 30 ns after the peak of a 2 mA pulse on one input (mV)
      - at most 5
-     - 3.21
+     - 3.95
      - ff_cold
      - extracted core
    * - Power from the supply (mW)
      - at most 15
-     - 8.63
+     - 8.64
      - tt
      - extracted core
    * - Model pulse peak against the transistors, worst input and amplitude (dB)
      - at most 1
-     - 0.333
+     - 0.376
      - ff_hot
      - model against the extracted core
    * - Combining, peak of 4 x 5 uA over that of 1 x 20 uA (%)
@@ -176,7 +182,7 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - extracted core
    * - Phase margin of every loop (deg)
      - at least 45
-     - 68.9
+     - 52.1
      - ff_cold
      - extracted core
    * - Reference current after a supply ramp over its operating point
@@ -186,12 +192,12 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - extracted core
    * - Input-referred noise, stretch (uA rms)
      - at most 0.25
-     - 0.323, missed
+     - 0.344, missed
      - ff_hot
      - extracted core, from .noise
    * - Transimpedance spread across the inputs, 3 sigma of 30 samples, stretch (dB)
      - at most 0.6
-     - 0.231
+     - 0.225
      - tt
      - extracted core
    * - Core area (um2)
@@ -201,7 +207,7 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - core layout
    * - Core bandwidth, each input to its pair's output current (MHz)
      - at least 220
-     - 246
+     - 229
      - ss_hot
      - extracted core alone
    * - Peak return ratio of the reference loop (dB)
@@ -211,42 +217,87 @@ is missed above 30 MHz and is recorded as out of reach after three attempts (see
      - extracted core
    * - Rest current of each clamp (uA)
      - at most 5
-     - 0.645
+     - 0.127
      - ff_hot
      - extracted core
    * - Clamp current added by a 60 uA pulse, over 60 uA (%)
      - at most 1
-     - 0.073
+     - 0.021
      - ff_hot
      - extracted core
    * - Rest level of sum against 32/49 of vdd (%)
      - within 2
-     - +1.44
+     - +1.46
      - ff_cold
      - extracted core
    * - Replica sink and cascode over their saturation voltage (mV)
      - at least 25
-     - 47.3
+     - 47.4
      - ff_hot
      - extracted core
    * - Drop of x below vdd against the replica's (%)
      - within 1
-     - -0.14
-     - ff_hot
+     - +0.103
+     - ff_cold
+     - extracted core
+   * - The same under mismatch, each pair, 3 sigma of 30 samples (%)
+     - within 1
+     - 2.28, missed
+     - tt
      - extracted core
    * - Clamp threshold (uA)
      - at least 250
-     - 445
+     - 565
      - ff_hot
      - extracted core
    * - Differential output over a ripple on vdd, inputs dark, worst from 10 kHz to 1 GHz (dB)
      - at most -20
-     - +9.77, missed, out of reach
+     - +12.5, missed, out of reach
      - ss_cold
      - extracted core
    * - Bandwidth with one cell on each input over that with the four cells on input 1
      - at least 1.1
-     - 1.130
+     - 1.134
+     - ff_cold
+     - extracted core
+   * - Peak of input 1 during a 20 mA pulse on it (V)
+     - at most 1.98
+     - 1.818
+     - ss_cold
+     - extracted core
+   * - That peak over vdd (V)
+     - at most 0.3
+     - +0.198
+     - ss_cold
+     - extracted core
+   * - Output from its baseline 30 ns after a 20 mA pulse (mV)
+     - at most 5
+     - 4.14
+     - ff_cold
+     - extracted core
+   * - Transimpedance with 50 uA of ambient light on every input (dBOhm)
+     - at least 70
+     - 72.80
+     - ff_hot
+     - extracted core
+   * - Bandwidth with 50 uA of ambient light on every input (MHz)
+     - at least 140
+     - 144.4
+     - ss_hot
+     - extracted core
+   * - Combining with 50 uA of ambient light on every input (%)
+     - 95 to 105
+     - 100.5
+     - ss_hot
+     - extracted core
+   * - Output 10 us after each ramp of a 50 uA ambient step on input 1 (mV)
+     - at most 5
+     - 5.49, missed
+     - ss_hot
+     - extracted core
+   * - Output 1 us after 20 pulses of 2 mA at 1 MHz on input 1 (mV)
+     - at most 15
+     - 12.42
      - ff_cold
      - extracted core
 
@@ -262,7 +313,7 @@ interpolates between the two pulses on either side on log scales. Against the bi
 agreed to within 0.6 % at the five corners on the schematic and at tt and ss_hot on the extracted core, in runs of
 2026-12-21 on the design before the cascodes. Its row
 holds it above 250 uA, the largest amplitude at which the model is held to the transistors. The values below are
-those of the release run.
+those of the last release run, with the clamp of 1000/0.18.
 
 .. list-table::
    :header-rows: 1
@@ -274,19 +325,18 @@ those of the release run.
      - ff_cold
      - ff_hot
    * - Clamp threshold (uA)
-     - 762
-     - 598
-     - 1060
-     - 898
-     - 445
+     - 927
+     - 681
+     - 1240
+     - 1124
+     - 565
 
 The output is already at its limit well below the threshold, so the clamp shapes the recovery from an overload
 and not the pulse peak. During a 2 mA pulse the clamp takes 1.52 to 1.81 mA and the input rises 0.64 to 0.90 V.
 A 20 mA pulse takes the input to 1.49 V (ff_hot) to 1.82 V (ss_cold), which is at most 0.20 V over vdd, and the
-output is back within 4.0 mV of its baseline 30 ns later. These figures come from ``signoff sim`` of the overload
-and overload_hard benches at the five corners on 2026-12-21, with the clamp of 1000/0.18
-(``doc/notes/clamp-hard-overload.rst``). The threshold values above are those of the release run, with the clamp
-of 100/0.15. With the present clamp the same bench gives 925, 680, 1238, 1123 and 564 uA.
+output is back within 4.2 mV of its baseline 30 ns later (last release run). The clamp's peak currents and the
+input's rise during a 2 mA pulse come from ``signoff sim`` of the overload bench at the five corners on
+2026-12-21, with the clamp of 1000/0.18 (``doc/notes/clamp-hard-overload.rst``).
 
 Combining against one large cell
 --------------------------------
@@ -296,7 +346,7 @@ bandwidth of one input. ``benches/one_cell.sp`` compares the combiner with a 2 p
 against the same combiner with the four cells in parallel on input 1 (8 pF behind 12.5 Ohm) and inputs 2 to 4
 left open. Both see the same total capacitance and photocurrent, so their transimpedance at 10 MHz agrees to
 within 0.01 dB. The bandwidth is taken from each case's own 10 MHz transimpedance, as in the ac bench. The
-figures below come from the release run of 2026-12-21 on the extracted core. The project row combining_bw holds
+figures below come from the last release run of 2026-12-21 on the extracted core. The project row combining_bw holds
 the ratio at 1.1 or more at every corner.
 
 .. list-table::
@@ -307,44 +357,105 @@ the ratio at 1.1 or more at every corner.
      - One input (MHz)
      - Ratio
    * - tt
-     - 186.7
-     - 163.0
-     - 1.145
+     - 180.5
+     - 156.5
+     - 1.153
    * - ss_hot
-     - 153.2
-     - 130.8
-     - 1.172
+     - 148.6
+     - 125.5
+     - 1.184
    * - ss_cold
-     - 198.0
-     - 156.6
-     - 1.264
+     - 185.4
+     - 147.4
+     - 1.258
    * - ff_cold
-     - 223.1
-     - 197.4
-     - 1.130
+     - 215.0
+     - 189.5
+     - 1.134
    * - ff_hot
-     - 176.0
-     - 144.7
-     - 1.216
+     - 169.2
+     - 138.3
+     - 1.223
 
-With one large cell the bandwidth at ss_hot falls to 130.8 MHz, below the 140 MHz of the bandwidth row.
+With one large cell the bandwidth at ss_hot falls to 125.5 MHz, below the 140 MHz of the bandwidth row.
 
 Supply rejection
 ----------------
 
 The psrr bench puts 1 V of ac on vdd with the inputs dark and reads the differential output from 10 kHz to 1 GHz.
-On the extracted core the output stays at -18.3 to -25.0 dB at 100 kHz and -14.0 to -20.8 dB at 10 MHz, and rises
-to +2.0, +3.5, +9.8, -0.8 and -1.0 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot between 360 and 530 MHz (release
-run of 2026-12-21). Above about 30 MHz the ripple on the four inputs, through their
-2 pF cells, sets the figure. The limit of -20 dB is missed there and recorded as out of reach
+On the extracted core the output stays at -16.6 to -22.8 dB at 100 kHz and -11.1 to -21.3 dB at 10 MHz, and rises
+to +4.0, +5.4, +12.5, +2.3 and +1.3 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot between 330 and 580 MHz (last
+release run of 2026-12-21). Above about 30 MHz the ripple on the four inputs, through their 2 pF cells, sets the
+figure. The clamps of 1000/0.18 put about 0.8 pF more on each input, which raised the worst figure from +9.8 dB. The limit of -20 dB is missed there and recorded as out of reach
 (``doc/notes/supply-rejection.rst``). At tt a ripple of 1 mV at 10 MHz is worth about 16 nA at the input, against
 0.30 uA of noise.
+
+Ambient light and overloads
+---------------------------
+
+Ambient light puts a dc current on every input, which the sinks would otherwise have to take from M1, so x would
+rise and M3 lose current. A restorer for each pair (``circuits/restore.sp``, ``doc/notes/restorer.rst``) holds the
+pair's x at the replica's rx by adding sink current at the pair's two inputs. It holds x 2 to 4 mV above rx, so a
+dark pair's restorer turns its sinks off and rests on a floor where they carry tens of nA. With 50 uA on every
+input the transimpedance is 72.80 to 76.38 dBOhm, against 63.9 dBOhm at ss_hot without the restorers, and the
+bandwidth is at least 144.4 MHz (ss_hot). From 0 to 100 uA of ambient light on every input the transimpedance of
+input 1 rises by 0.3 to 1.2 dB (1.2 dB at ff_cold).
+
+.. image:: ambient_zt.png
+
+A 50 uA step on input 1 with 2 us ramps, held for 20 us, leaves the output within 1.8 mV of its level before the
+step 10 us after each ramp at tt, ss_cold and ff_cold, and within 3.7 mV at ff_hot. At ss_hot the rising edge
+leaves 5.49 mV, 0.49 mV over the row's limit. The restorer's loop crosses over with 52 to 61 deg of margin with
+50 uA on every input.
+
+.. image:: ambient_step.png
+
+Each clamp holds a 20 mA pulse on its input to at most 1.818 V and 0.198 V above vdd (ss_cold), within the
+ratings of the booster's gate and of M1's p-well, and the output is back within 4.14 mV of its baseline 30 ns
+later. A burst of 20 pulses of 2 mA at 1 MHz on input 1 leaves the output 7.9 to 12.4 mV off its baseline 1 us
+after the last pulse. The low-pass accounts for 84 to 100 % of that, since ref follows the average of sum's
+excursions: ref is 3.2 to 5.4 mV low at that time, and sum within 0.75 mV of its level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Ambient step, rising and falling edge (mV)
+     - 1.41, 0.79
+     - 5.49, 0.05
+     - 0.57, 0.30
+     - 0.42, 1.79
+     - 3.70, 0.58
+   * - Burst, output shift (mV)
+     - 11.98
+     - 10.68
+     - 8.72
+     - 12.42
+     - 7.90
+   * - Burst, shift that ref alone gives (mV)
+     - 11.30
+     - 8.99
+     - 7.54
+     - 12.44
+     - 7.26
+
+All figures of this section come from the last release run of 2026-12-21. Two parts are still open. The restorer
+only adds sink current, so a pair whose x sits below the replica's keeps its mismatch: x under mismatch is 2.28 %
+at 3 sigma of 30 samples at tt (2.08 % at ss_cold) against 1 %. And the restorer has no hold: with 50 uA of
+ambient light on both inputs of a pair, a 2 mA pulse leaves the output 10 to 51 mV off its baseline 30 ns after
+its peak (schematic netlists, ``signoff sim`` of 2026-12-21). In the dark the restorer rests on its floor, where a
+pulse's push does not reach the sinks, so the recovery, recovery_hard and burst rows are met.
 
 Channel model
 -------------
 
 ``model/tica.py`` gives each input a gain, a dominant pole, an offset, an input noise density and a soft output
-limit. ``doc/model.rst`` gives its equations and the fit. The parameters below were fitted in the release run.
+limit. ``doc/model.rst`` gives its equations and the fit. The parameters below were fitted in the last release run.
 The four inputs agree to within 0.1 % in every parameter at each corner, because the fit runs without mismatch.
 The offset is the systematic one and is below 1 uV at every corner.
 
@@ -359,43 +470,42 @@ The offset is the systematic one and is below 1 uV at every corner.
      - Knee
      - Model error (dB)
    * - tt
-     - 5939
-     - 186.6
-     - 17.3
+     - 5938
+     - 180.4
+     - 19.3
      - 825
      - 3.55
-     - 0.135
+     - 0.124
    * - ss_hot
-     - 6436
-     - 153.2
-     - 18.3
-     - 862
+     - 6435
+     - 148.6
+     - 20.4
+     - 861
      - 3.30
-     - 0.262
+     - 0.296
    * - ss_cold
      - 4588
-     - 198.0
-     - 16.1
+     - 185.4
+     - 17.5
      - 656
      - 4.10
-     - 0.119
+     - 0.140
    * - ff_cold
      - 5357
-     - 223.1
-     - 16.0
+     - 214.9
+     - 17.6
      - 721
      - 4.35
-     - 0.148
+     - 0.134
    * - ff_hot
-     - 4237
-     - 176.0
-     - 19.5
-     - 707
-     - 7.25
-     - 0.333
+     - 4221
+     - 169.2
+     - 21.1
+     - 708
+     - 7.40
+     - 0.376
 
-The worst gap lies at 30 uA (ss_cold), 60 uA (ff_hot), 120 uA (tt and ff_cold) or 250 uA (ss_hot), and is at
-most 0.33 dB. An integrator can use the model alone:
+The worst gap is at most 0.38 dB (ff_hot). An integrator can use the model alone:
 
 .. code-block:: text
 
@@ -410,7 +520,7 @@ Walk error
 
 The walk error is the crossing time of a pulse less that of a pulse at the clamp level, at a comparator threshold
 of 15 mV on the differential output. The threshold sits above the 3 sigma offset (10 mV) with room for the output
-noise (1.3 to 1.8 mV rms). ``make walk`` computes it from the model at every corner, for each input, and reports
+noise. ``make walk`` computes it from the model at every corner, for each input, and reports
 the worst input.
 
 .. image:: walk_error.png
@@ -434,6 +544,8 @@ names that run under each. It also draws the walk error above and the layout bel
 .. image:: overload.png
 
 .. image:: psrr.png
+
+The ambient plots are in Ambient light and overloads above.
 
 The drawn core is shown below, as ``layout/core.py`` draws it (``make gds``), and ``doc/layout.rst`` describes its
 floorplan.

@@ -130,5 +130,5 @@ The plan was reviewed before any circuit was designed, and read a second time la
    * - DR24
      - A restorer slower than the low-pass adds a second high-pass whose tail, of opposite sign, stays over the comparator's 15 mV threshold for 50 to 90 us after a 50 uA ambient edge, and on a falling edge x drops 55 to 110 mV past M1's margin.
      - blocks ambient steps
-     - The restorer crosses over near 1 MHz with 50 uA of ambient, and its floor keeps ctl near the sinks' threshold in the dark, so an ambient edge is taken up within about 1 us.
-     - Row ambient_step at every corner.
+     - The restorer crosses over at 0.9 to 2.2 MHz with 50 uA of ambient, and its floor keeps ctl near the sinks' threshold in the dark, so an ambient edge is taken up within about 1 us.
+     - Row ambient_step at every corner, met but at ss_hot (5.49 mV against 5 mV), which is listed in ``signoff/pending``.

@@ -20,6 +20,10 @@ say that it is a deliberate test bug. Each was tried once in a copy before it wa
      - ``keeper_wrong_tap.patch``
      - ``signoff/tica.toml``
      - spec:model
+   * - Restorer integrator drawn 1.8 um on a side in place of 18 um, 6.5 fF in place of 0.65 pF
+     - ``restorer_cap_side.patch``
+     - ``signoff/tica.toml``
+     - spec:stability
    * - One gate finger of M3a contacted to xb
      - ``m3_gate_finger.patch``
      - ``signoff/core.toml``
@@ -42,6 +46,13 @@ at the five corners.
 When the keeper moved to d6 with the new level of sum (32/49 of vdd), the patch was written again against d8. It
 was tried on 2026-12-21 in a copy of the work tree with ``signoff sim signoff/tica.toml model --schematic`` at tt
 and ff_cold, and gave 1.85 dB at both, against 0.17 to 0.19 dB clean.
+
+The restorer fault was tried on 2026-12-21 in the work tree, with ``signoff sim signoff/tica.toml stability
+--schematic`` at tt and ff_cold on the restorer with a 0.55 pF integrator drawn at a tenth of its side. The
+restorer loops' phase margin with 50 uA of ambient fell to 24.1 deg at ff_cold, against 49 deg clean, and the row
+missed. A first version of this fault, the error pair's inputs swapped and aimed at
+spec:ambient_zt, was not caught: with the loop's sign reversed the ac_ambient bench found no transimpedance at
+0 uA and stopped at four corners, and a run that stops is no catch.
 
 Release run
 -----------

@@ -51,12 +51,12 @@ Every port of ``circuits/core.sp`` is labelled on metal in the top cell.
    * - vss
      - metal 1
 
-The inner nets xa and xb are labelled on metal 3, so that benches of the whole circuit can probe x of each pair on the extracted netlist.
+The summing nodes xa and xb are labelled on metal 3 and are ports of the core, through which the restorers sense x of each pair and benches of the whole circuit probe it on the extracted netlist.
 
 Sign-off
 --------
 
-``signoff run signoff/core.toml`` of 2026-12-21 ended SIGNOFF PASS with the figures below. The core's own row runs the core with the photodiodes, the clamps, the bias block and the second combiner around it.
+``signoff run signoff/core.toml`` of 2026-12-21, the last of that day, after xa and xb became ports, ended SIGNOFF PASS with the figures below. The core's own row runs the core with the photodiodes, the clamps, the bias block and the second combiner around it.
 
 .. list-table::
    :header-rows: 1
@@ -66,13 +66,13 @@ Sign-off
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - LVS
-     - 54 devices and 20 ports match
+     - 64 devices and 22 ports match
    * - Area
      - 8484 um2, 105.0 by 80.8 um
    * - Extracted wiring
      - 1808 fF in all
    * - Bandwidth from each input to its pair's output current (row core_bw, at least 220 MHz)
-     - 246 MHz at ss_hot, 330 MHz at most
+     - 229 MHz at ss_hot, 308 MHz at most, with the clamps of 1000/0.18 and the restorers around the core
    * - Layout fault: one M3a gate finger contacted to xb
      - caught by LVS, three pfet_01v8_lvt in the layout against two in the schematic
 

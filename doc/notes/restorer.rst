@@ -15,13 +15,13 @@ pulse or an overload can move the integrator at no more than the tail current. T
 each input of the pair. The rx side of the pair is 5 % wider, so the loop holds x 2 to 4 mV above rx.
 
 A dark pair's x sits within about 1 mV of rx at every corner, below that target, so a dark restorer turns its sinks
-off. ctl then rests on a floor: a follower holds it where a copy of the sinks carries about 20 nA, and the sinks
-carry 13 to 58 nA. From there an ambient edge reaches the sinks' working range after a small swing of ctl. The
+off. ctl then rests on a floor: a follower holds it where a copy of the sinks carries 11 to 20 nA, and the sinks
+carry 17 to 66 nA (schematic, 2026-12-21). From there an ambient edge reaches the sinks' working range after a small swing of ctl. The
 sinks are near weak inversion for the same reason.
 
 The loop is broken between ctl and the sinks' gate, which are separate ports joined in ``circuits/tica.sp``, and
-the stability bench probes it with 50 uA of ambient on every input. Its phase margin is 52 to 62 deg on the
-schematic netlists.
+the stability bench probes it with 50 uA of ambient on every input. It crosses over at 0.9 to 2.2 MHz with 52 to
+61 deg of phase margin (last release run of 2026-12-21).
 
 Failures met on the way
 -----------------------
@@ -46,6 +46,10 @@ All figures below are on the schematic netlists, from ``signoff sim`` runs of 20
   because the floor returns from a pulse's push with a time constant of microseconds. The floor is tens of nA.
 - Sinks in strong inversion (8/2) needed 0.37 V of ctl swing at ff_hot from the floor to 50 uA, which left 24 to 40 mV
   of error at 10 us. The sinks are 16/1.
+- With 0.55 pF in place of 0.65 pF the ambient step met its row at every corner (4.2 mV at ss_hot, extracted core),
+  but the threshold bench's ladder of pulses 20 ns apart pushed the dark restorer off its floor faster than it
+  returns, and input 1 stood 0.11 mV off its rest level before the eighth pulse at ss_cold, against the bench's
+  0.1 mV. The integrator stays at 0.65 pF, where the ambient step misses by 0.49 mV at ss_hot.
 
 Open
 ----

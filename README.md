@@ -37,36 +37,45 @@ The linear range is 10 to 60 uA of total photocurrent, on one input or shared by
 
 ## Results
 
-Worst value at each corner, from `signoff run signoff/tica.toml --release` (signoff 1.6c) of 2026-12-21. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
+Worst value at each corner, from `signoff run signoff/tica.toml --release` (signoff 1.6c) of 2026-12-21, the last of that day, on the design with the dc restorers and the clamps for 20 mA. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 75.47 | 76.17 | 73.23 | 74.58 | 72.54 | met |
-| Bandwidth of each input at -3 dB (MHz) | at least 140 | 186.6 | 153.2 | 198.0 | 223.1 | 176.0 | met |
-| Differential output offset, 3 sigma of 30 samples (mV) | within 15 | 10.22 | | | | | met |
-| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.296 | 0.284 | 0.284 | 0.299 | 0.323 | met |
-| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.85 | 3.52 | 1.70 | 2.35 | 0.94 | met |
-| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 2.44 | 1.76 | 2.51 | 3.21 | 1.88 | met |
-| Power (mW) | at most 15 | 8.63 | | | | | met |
-| Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 100.3 | 100.5 | 99.8 | 100.1 | 100.2 | met |
-| Phase margin of every loop (deg) | at least 45 | 73.2 | 76.8 | 74.1 | 68.9 | 74.0 | met |
+| Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 75.47 | 76.17 | 73.23 | 74.58 | 72.51 | met |
+| Bandwidth of each input at -3 dB (MHz) | at least 140 | 180.4 | 148.6 | 185.4 | 215.0 | 169.2 | met |
+| Differential output offset, 3 sigma of 30 samples (mV) | within 15 | -10.03 | | | | | met |
+| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.324 | 0.311 | 0.299 | 0.323 | 0.344 | met |
+| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.78 | 3.45 | 1.54 | 2.30 | 1.13 | met |
+| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 2.93 | 1.99 | 2.99 | 3.95 | 2.31 | met |
+| Power (mW) | at most 15 | 8.64 | | | | | met |
+| Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 100.3 | 100.5 | 99.7 | 100.1 | 100.2 | met |
+| Phase margin of every loop (deg) | at least 45 | 56.2 | 60.7 | 58.1 | 52.1 | 61.0 | met |
 | Reference current after a supply ramp over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| Model pulse peak against the transistors (dB) | at most 1 | 0.135 | 0.262 | 0.119 | 0.148 | 0.333 | met |
-| Noise, stretch (uA) | at most 0.25 | 0.296 | 0.284 | 0.284 | 0.299 | 0.323 | missed, stretch |
-| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.231 | | | | | met, stretch |
+| Model pulse peak against the transistors (dB) | at most 1 | 0.124 | 0.296 | 0.140 | 0.134 | 0.376 | met |
+| Noise, stretch (uA) | at most 0.25 | 0.324 | 0.311 | 0.299 | 0.323 | 0.344 | missed, stretch |
+| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.225 | | | | | met, stretch |
 | Peak return ratio of the reference loop (dB), project row | at most -3 | -4.53 | -4.59 | -4.37 | -4.59 | -4.01 | met |
-| Rest current of each clamp (uA), project row | at most 5 | 0.0011 | 0.040 | 0.0000 | 0.0000 | 0.645 | met |
-| Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0002 | 0.007 | 0.0000 | 0.0000 | 0.073 | met |
-| Rest level of sum against 32/49 of vdd (%), project row | within 2 | +0.66 | -0.12 | -0.94 | +1.44 | +1.15 | met |
-| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 65.3 | 58.0 | 75.8 | 67.0 | 47.3 | met |
-| Drop of x below vdd against the replica's (%), project row | within 1 | +0.003 | -0.10 | -0.07 | +0.10 | -0.14 | met |
-| Clamp threshold (uA), project row | at least 250 | 762 | 598 | 1060 | 898 | 445 | met |
-| Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | +2.0 | +3.5 | +9.8 | -0.8 | -1.0 | missed, out of reach |
-| Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.145 | 1.172 | 1.264 | 1.130 | 1.216 | met |
+| Rest current of each clamp (uA), project row | at most 5 | 0.0001 | 0.016 | 0.0000 | 0.0000 | 0.127 | met |
+| Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0000 | 0.003 | 0.0000 | 0.0000 | 0.021 | met |
+| Rest level of sum against 32/49 of vdd (%), project row | within 2 | +0.68 | -0.09 | -0.91 | +1.46 | +1.41 | met |
+| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 65.3 | 58.0 | 75.8 | 67.0 | 47.4 | met |
+| Drop of x below vdd against the replica's (%), project row | within 1 | +0.012 | -0.089 | -0.060 | +0.103 | +0.048 | met |
+| The same under mismatch, each pair, 3 sigma of 30 samples (%), project row | within 1 | 2.28 | | 2.08 | | | missed |
+| Clamp threshold (uA), project row | at least 250 | 927 | 681 | 1240 | 1124 | 565 | met |
+| Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | +4.0 | +5.4 | +12.5 | +2.3 | +1.3 | missed, out of reach |
+| Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.153 | 1.184 | 1.258 | 1.134 | 1.223 | met |
+| Peak of input 1 during a 20 mA pulse on it (V), project row | at most 1.98 | 1.721 | 1.664 | 1.818 | 1.719 | 1.490 | met |
+| That peak over vdd (V), project row | at most 0.3 | -0.079 | +0.044 | +0.198 | -0.261 | -0.130 | met |
+| Output error 30 ns after a 20 mA pulse (mV), project row | at most 5 | 3.08 | 2.11 | 3.18 | 4.14 | 2.45 | met |
+| Transimpedance with 50 uA of ambient on every input (dBOhm), project row | at least 70 | 75.88 | 76.38 | 74.00 | 75.37 | 72.80 | met |
+| Bandwidth with 50 uA of ambient on every input (MHz), project row | at least 140 | 166.8 | 144.4 | 158.3 | 181.2 | 167.0 | met |
+| Combining with 50 uA of ambient on every input (%), project row | 95 to 105 | 100.3 | 100.5 | 99.7 | 100.1 | 100.2 | met |
+| Output 10 us after each ramp of a 50 uA ambient step on input 1 (mV), project row | at most 5 | 1.41 | 5.49 | 0.57 | 1.79 | 3.70 | missed |
+| Output 1 us after 20 pulses of 2 mA at 1 MHz on input 1 (mV), project row | at most 15 | 11.98 | 10.68 | 8.72 | 12.42 | 7.90 | met |
 
-The combining row at tt alone (function_tt) gives the same 100.3 %. The core alone (`signoff run signoff/core.toml`, same day) gives at least 246 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
+The combining row at tt alone (function_tt) gives 100.3 %. The core alone with the clamps and restorers around it (`signoff run signoff/core.toml`, the last of the same day) gives at least 229 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
-The verdict of the tica release run is SIGNOFF OPEN, with both planted circuit faults caught (`doc/faults.rst`). Its one open item is the supply rejection row. On the extracted core the output stays at -14 to -25 dB from 100 kHz to 10 MHz, and rises above -20 dB past 30 MHz, where the ripple on the four inputs sets it. Three attempts (`doc/notes/supply-rejection.rst`) show it out of reach without a quiet supply for the input stages, and the row names their records. The verdict of the core run is SIGNOFF PASS. `signoff/pending` lists the two open items, the supply rejection row and the noise stretch row, which gates nothing. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
+The verdict of the tica release run is SIGNOFF OPEN, with the three planted circuit faults caught (`doc/faults.rst`). Its open items are listed in `signoff/pending`: the supply rejection row, recorded as out of reach after three attempts (`doc/notes/supply-rejection.rst`), the ambient step at ss_hot, 0.49 mV over its limit, x of each pair under mismatch, which the restorer trims in one direction only, and the restorer's hold, which is not built (`doc/notes/restorer.rst`). The noise stretch row gates nothing. The verdict of the core run is SIGNOFF PASS. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`, from a run on the design before the restorers.
 
 ## Tools
 
