@@ -555,10 +555,11 @@ floorplan.
 Sign-off
 --------
 
-``signoff run signoff/tica.toml --release`` of 2026-12-21 ended SIGNOFF OPEN, with the supply rejection row as the
-one open item, recorded as out of reach. Every other row that gates was met at every corner, and of the two
-stretch rows the noise row was missed. Both planted circuit faults were caught in copies of the project, as
-listed below.
+``signoff run signoff/tica.toml --release`` of 2026-12-21, the last of that day, ended SIGNOFF FAIL. The release
+bars admit no open row but those recorded as out of reach, and four rows of that run are open in
+``signoff/pending``: the supply rejection row (out of reach), the ambient step at ss_hot, and x of each pair under
+mismatch. Every other row that gates was met at every corner, and of the two stretch rows the noise row was
+missed. The three planted circuit faults were caught in copies of the project, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -571,19 +572,26 @@ listed below.
      - reference current ratio 2.5e-8 at ss_cold, and outside its limits at 3 of 5 corners
    * - Keeper copy hung from divider tap d8 in place of d6
      - spec:model
-     - model error 0.73 to 1.91 dB (1.91 at ss_hot), outside its limit at 4 of 5 corners, against 0.12 to 0.33 dB in
+     - model error 0.71 to 1.94 dB (1.94 at ss_hot), outside its limit at 4 of 5 corners, against 0.12 to 0.38 dB in
        the clean run
+   * - Restorer integrator drawn at a tenth of its side, 6.5 fF in place of 0.65 pF
+     - spec:stability
+     - phase margin 24.2 deg at ff_cold, and 5 loops outside the limit, against at least 52.1 deg in the clean run
 
-``signoff run signoff/core.toml`` of 2026-12-21 ended SIGNOFF PASS, and its layout fault (a gate finger of M3a on
-the other pair's x) was caught by LVS.
+``signoff run signoff/core.toml`` of 2026-12-21, the last of that day, ended SIGNOFF PASS, and its layout fault
+(a gate finger of M3a on the other pair's x) was caught by LVS.
 
 Known limits
 ------------
 
-- The noise stretch goal of 0.25 uA is missed, with 0.323 uA at ff_hot. It stands in ``signoff/pending``, with
-  three attempts in ``doc/notes/noise-stretch.rst``.
-- The supply rejection is missed above 30 MHz (+9.8 dB at ss_cold), out of reach without a quiet supply for the
+- The noise stretch goal of 0.25 uA is missed, with 0.344 uA at ff_hot. It stands in ``signoff/pending``, with
+  three attempts in ``doc/notes/noise-stretch.rst``. The clamps of 1000/0.18 raised it from 0.323 uA.
+- The supply rejection is missed above 30 MHz (+12.5 dB at ss_cold), out of reach without a quiet supply for the
   input stages (``doc/notes/supply-rejection.rst``).
+- The ambient step leaves 5.49 mV at ss_hot against 5 mV, and x of each pair under mismatch is 2.28 % at 3 sigma
+  against 1 %, because the restorer only adds sink current (``doc/notes/restorer.rst``).
+- The restorer has no hold. With ambient light a 2 mA pulse leaves the output 10 to 51 mV off 30 ns after its
+  peak.
 - A 20 mA pulse takes the input to 1.961 V at ss, 1.98 V, -40 C with low resistors, outside the locked corners,
   against the 1.98 V that the gate of M2 takes (``doc/notes/clamp-hard-overload.rst``).
 - The model is fitted without mismatch, so its offset is the systematic one. The mismatch offset is given by the
