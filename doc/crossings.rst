@@ -574,3 +574,40 @@ Misses
 
 Over all 24 crossings, zt stays at 72.19 dBOhm or more and bw at 147.2 MHz or more, the noise reaches 0.358 uA at most, the recovery error 3.32 mV at most, every loop keeps 68.9 degrees or more, combining stays between 99.6 and 100.7 %, the sum level within -0.94 and +1.62 %, x within -0.54 and +0.20 % of the replica's, and the clamps take 0.65 uA at rest at most.
 
+
+Run of 2026-12-21, with the restorers and the clamps for 20 mA
+---------------------------------------------------------------
+
+``make crossings`` was run again on 2026-12-21 (started at 10:13, 360 runs) on the design with a restorer for each
+pair and the clamps of 1000/0.18, with the ambient light benches (ac_ambient, func_ambient, ambient_step, burst)
+and overload_hard added to the benches of each crossing. Two runs stopped, 36 runs missed a row, and the table is
+in ``build/crossings/table.md`` of that run, which is not kept.
+
+Stopped runs
+~~~~~~~~~~~~
+
+- The linearity bench stopped at ss, 1.98 V, -40 C with low and with high resistors, where the output still moved
+  by 10.1 and 10.6 uV before a pulse, against the bench's 10 uV. The restorer adds this drift after each pulse
+  (see the restorer note), and at the five locked corners it stays at 6.6 uV or less. Not mended.
+
+Misses
+~~~~~~
+
+- psrr misses at all 24 crossings, with -0.3 to +12.5 dB. Its row is recorded as out of reach.
+- Linearity misses at four cold crossings with high resistors: 5.77 % (ss, 1.62 V), 5.47 % (ff, 1.62 V), 5.78 %
+  (ff, 1.98 V) and 6.47 % (sf, 1.62 V), as in the run before. The ss, 1.98 V case stopped as above. Not mended.
+- The replica's sink cascode stands 16.5 mV (sf, 1.62 V, -40 C) and -5.25 mV (sf, 1.62 V, 105 C) over its
+  saturation voltage with low resistors, against 25 mV, as in the run before. Not mended.
+- The sum level is 2.01 % off 32/49 of vdd at ff, 1.98 V, 105 C with high resistors, against 2 %. It was 1.97 %
+  with the clamps alone.
+- With 50 uA of ambient the bandwidth is 138.4 MHz at ss, 1.98 V, -40 C with high resistors and 139.6 MHz at ff,
+  1.62 V, 105 C with high resistors, against 140 MHz.
+- The ambient step leaves 5.49 mV at ss, 1.62 V, 105 C with high resistors (the locked ss_hot), 7.51 mV at ff,
+  1.62 V, 105 C with high resistors and 6.65 mV at fs, 1.62 V, 105 C with high resistors, against 5 mV. The hot
+  crossings with high resistors are the slowest for the restorer to take an ambient edge up.
+
+Over all 24 crossings, zt stays at 72.17 dBOhm or more and bw at 141.2 MHz or more, the noise reaches 0.390 uA at
+most, the recovery error 4.06 mV at most and after 20 mA 4.26 mV, every loop keeps 52.1 degrees or more, combining
+stays between 99.6 and 100.6 % dark and with ambient light, x within -0.37 and +0.21 % of the replica's, the clamps
+take 0.23 uA at rest at most, the burst leaves 14.1 mV at most, and a 20 mA pulse takes the input to 1.961 V at
+most (ss, 1.98 V, -40 C) and 0.22 V above vdd at most. With 50 uA of ambient light zt stays at 72.42 dBOhm or more.

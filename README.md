@@ -75,7 +75,7 @@ Worst value at each corner, from `signoff run signoff/tica.toml --release` (sign
 
 The combining row at tt alone (function_tt) gives 100.3 %. The core alone with the clamps and restorers around it (`signoff run signoff/core.toml`, the last of the same day) gives at least 229 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
-The tica release run ended SIGNOFF FAIL, because the release bars admit no open row but those recorded as out of reach, while `signoff run` without `--release`, as CI runs it, ends SIGNOFF OPEN on the same rows. All three planted circuit faults were caught (`doc/faults.rst`). The open items are listed in `signoff/pending`: the supply rejection row, recorded as out of reach after three attempts (`doc/notes/supply-rejection.rst`), the ambient step at ss_hot, 0.49 mV over its limit, x of each pair under mismatch, which the restorer trims in one direction only, and the restorer's hold, which is not built (`doc/notes/restorer.rst`). The noise stretch row gates nothing. The verdict of the core run is SIGNOFF PASS. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
+The tica release run ended SIGNOFF FAIL, because the release bars admit no open row but those recorded as out of reach, while `signoff run` without `--release`, as CI runs it, ends SIGNOFF OPEN on the same rows. All three planted circuit faults were caught (`doc/faults.rst`). The open items are listed in `signoff/pending`: the supply rejection row, recorded as out of reach after three attempts (`doc/notes/supply-rejection.rst`), the ambient step at ss_hot, 0.49 mV over its limit, x of each pair under mismatch, which the restorer trims in one direction only, and the restorer's hold, which is not built (`doc/notes/restorer.rst`). The noise stretch row gates nothing. The verdict of the core run is SIGNOFF PASS. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`, whose last run (2026-12-21) is on the design with the restorers and has two stopped runs and misses that are listed there.
 
 ## Tools
 
