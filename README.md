@@ -93,7 +93,7 @@ make test    # the test command: pytest, then signoff run on every configuration
 
 Every target sets itself up on a fresh clone. The first target that runs Python makes `build/venv` from `requirements.txt`, and the bench targets draw the core first when `build/gds/core.gds` is missing or older than `layout/core.py`.
 
-`make BENCH CORNER=ss_hot` runs one bench at one corner. The benches are plain ngspice decks in `benches/`. Each drives the inputs through `benches/photodiode.sp` (2 pF behind 50 ohm) and loads the outputs with `benches/comparator_load.sp`.
+`make BENCH CORNER=ss_hot` runs one bench at one corner. `signoff sim` exits non-zero when a bench misses a row that it feeds, so `make tt` stops at the first such bench (at tt today psrr and levels, whose misses are listed in `signoff/pending`), and `make -k tt` runs every bench regardless. The benches are plain ngspice decks in `benches/`. Each drives the inputs through `benches/photodiode.sp` (2 pF behind 50 ohm) and loads the outputs with `benches/comparator_load.sp`.
 
 | Bench | Figures |
 |---|---|
