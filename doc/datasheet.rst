@@ -386,9 +386,10 @@ The psrr bench puts 1 V of ac on vdd with the inputs dark and reads the differen
 On the extracted core the output stays at -16.6 to -22.8 dB at 100 kHz and -11.1 to -21.3 dB at 10 MHz, and rises
 to +4.0, +5.4, +12.5, +2.3 and +1.3 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot between 330 and 580 MHz (last
 release run of 2026-12-21). Above about 30 MHz the ripple on the four inputs, through their 2 pF cells, sets the
-figure. The clamps of 1000/0.18 put about 0.8 pF more on each input, which raised the worst figure from +9.8 dB. The limit of -20 dB is missed there and recorded as out of reach
-(``doc/notes/supply-rejection.rst``). At tt a ripple of 1 mV at 10 MHz is worth about 16 nA at the input, against
-0.30 uA of noise.
+figure. The worst figure was +9.8 dB before the clamps of 1000/0.18, which put about 0.8 pF more on each input,
+and the restorers. The limit of -20 dB is missed there and recorded as out of reach
+(``doc/notes/supply-rejection.rst``). At tt a ripple of 1 mV at 10 MHz is worth about 15 nA at the input
+(-21.3 dB over 5.9 kOhm), against 0.32 uA of noise.
 
 Ambient light and overloads
 ---------------------------
