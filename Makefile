@@ -73,6 +73,19 @@ noise-attempts: venv
 			--corners tt,ff_hot || exit 1; \
 	done
 
+# the three attempts at the restorer's hold, each against the clean project at every corner
+HOLD_ATTEMPTS := hold_window_pairs hold_tail_on_x hold_tail_on_x_cascoded
+.PHONY: hold-attempts
+hold-attempts: venv
+	@status=0; for attempt in $(HOLD_ATTEMPTS); do \
+		$(PYTHON) tools/variant.py benches/variants/$$attempt.patch overload_ambient err_mv,err_100ns_mv,worst_mv \
+			--corners tt,ss_hot,ss_cold,ff_cold,ff_hot || status=1; \
+		for bench in ambient_step:err_mv linearity:dev_pct threshold:clamp_ua ac_ambient:bw_mhz; do \
+			$(PYTHON) tools/variant.py benches/variants/$$attempt.patch $${bench%%:*} $${bench#*:} \
+				--corners tt,ss_hot,ss_cold,ff_cold,ff_hot || status=1; \
+		done; \
+	done; exit $$status
+
 # the drawn core: layout/core.py writes build/gds/core.gds; core-png draws doc/core.png from it (layout/png.py)
 KLAYOUT ?= klayout
 .PHONY: gds core-png

@@ -21,3 +21,19 @@ def test_patch_that_does_not_apply_fails(capsys):
     patch = str((CASES / "variant_not_applying.patch").relative_to(ROOT))
     assert variant.main([patch, "noise", "in_ua"]) == 1
     assert "does not apply" in capsys.readouterr().err
+
+
+def test_a_stopped_corner_is_void_and_the_others_stand():
+    lines = [
+        "overload_ambient tt: op_sum=1.16, err_mv=8.45",
+        "overload_ambient ss_hot: ngspice: error: no dc operating point, ref is off sum by more than 1 mV",
+    ]
+    assert variant.stopped(lines, "overload_ambient", "ss_hot")
+    assert not variant.stopped(lines, "overload_ambient", "tt")
+    assert not variant.stopped(list(reversed(lines)), "overload_ambient", "tt")
+
+
+def test_a_corner_of_another_bench_or_no_output_is_not_stopped():
+    lines = ["ambient_step tt: ngspice: error: the transient stopped"]
+    assert not variant.stopped(lines, "overload_ambient", "tt")
+    assert not variant.stopped([], "overload_ambient", "tt")

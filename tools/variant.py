@@ -27,6 +27,7 @@ def simulate(tree, bench, corners, out):
     done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
     if done.returncode != 0:
         print(done.stdout + done.stderr, file=sys.stderr)
+    said = done.stdout.splitlines() + done.stderr.splitlines()
     figures = {}
     for corner in corners:
         folder = tree / out / "spec" / bench / corner
@@ -34,8 +35,14 @@ def simulate(tree, bench, corners, out):
         for log in LOGS:
             if (folder / log).is_file():
                 found += read_figures((folder / log).read_text(errors="replace"))
-        figures[corner] = found if done.returncode == 0 and found else None
+        # a corner that stopped is void on its own, so the other corners of an attempt still compare
+        figures[corner] = found if found and not stopped(said, bench, corner) else None
     return figures
+
+
+def stopped(lines, bench, corner):
+    """Whether signoff said that this bench stopped with an error at this corner."""
+    return any(line.startswith(f"{bench} {corner}:") and "error" in line for line in lines)
 
 
 def values(figures, names):
