@@ -51,7 +51,7 @@ crossings: $(GDS) | $(VENV)/bin/python
 	$(PYTHON) tools/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS))
 
 # design experiments on a patched copy of the project, against the clean one
-.PHONY: noise-nsink-short stability-weak-load noise-attempts
+.PHONY: noise-nsink-short stability-weak-load noise-attempts psrr-paths
 noise-nsink-short: venv
 	$(PYTHON) tools/variant.py benches/variants/nsink_filter_shorted.patch noise in_ua --corners tt,ss_hot,ff_cold
 
@@ -100,3 +100,16 @@ model: $(GDS) | $(VENV)/bin/python
 # walk error of every corner, from the model and the clamp threshold of the last signoff run
 walk: venv
 	$(PYTHON) tools/walk.py --run build/signoff/tica --run-name "$(RUN_NAME)"
+
+# the paths of the supply ripple: each branch of the supply alone, with the cells as drawn and nearly without junction,
+# then the cells alone on the schematic and on the drawn core (that patch leaves the core alone)
+PSRR_PATHS := psrr_ripple_input psrr_ripple_comb1 psrr_ripple_bias psrr_ripple_restore psrr_ripple_back
+psrr-paths: $(GDS) | $(VENV)/bin/python
+	@for path in $(PSRR_PATHS); do \
+		$(PYTHON) tools/variant.py benches/variants/$$path.patch psrr psrr_db,psrr_mhz \
+			--corners tt,ss_hot,ss_cold,ff_cold,ff_hot || exit 1; \
+		$(PYTHON) tools/variant.py benches/variants/psrr_cells_small.patch,benches/variants/$$path.patch psrr psrr_db,psrr_mhz \
+			--corners tt,ss_hot,ss_cold,ff_cold,ff_hot || exit 1; \
+	done
+	$(PYTHON) tools/variant.py benches/variants/psrr_cells_small.patch psrr psrr_db,psrr_mhz --corners tt,ss_hot,ss_cold,ff_cold,ff_hot
+	$(PYTHON) tools/variant.py benches/variants/psrr_cells_small.patch psrr psrr_db,psrr_mhz --corners tt,ss_hot,ss_cold,ff_cold,ff_hot --extracted

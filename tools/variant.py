@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -10,7 +11,8 @@ from crossings import LOGS, read_figures
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/tica.toml"
 VARIANTS = Path("build/variants")
-JOBS = 3
+JOBS = 2
+CRASH = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|not settled", re.M)
 
 
 def copy_project(target):
@@ -20,21 +22,26 @@ def copy_project(target):
     shutil.copytree(ROOT, target, ignore=lambda folder, names: [n for n in names if Path(folder) == ROOT and n in ("build", ".git", ".pytest_cache")])
 
 
-def simulate(tree, bench, corners, out):
+def simulate(tree, bench, corners, out, extracted=False):
     """{corner: [(name, value)]} of one bench, or None for a corner whose run crashed or printed nothing."""
-    # the schematic is used in both trees, because the copy has no layout and a patch of the core would miss an extracted one
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--schematic", "--samples", "0", "-j", str(JOBS), "--out", str(out)]
+    # the schematic is used in both trees unless asked, because a patch of the core would miss an extracted one
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0", "-j", str(JOBS), "--out", str(out)]
+    if not extracted:
+        command.append("--schematic")
     done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
-    if done.returncode != 0:
-        print(done.stdout + done.stderr, file=sys.stderr)
     figures = {}
     for corner in corners:
         folder = tree / out / "spec" / bench / corner
-        found = []
+        found, broken = [], False
         for log in LOGS:
             if (folder / log).is_file():
-                found += read_figures((folder / log).read_text(errors="replace"))
-        figures[corner] = found if done.returncode == 0 and found else None
+                text = (folder / log).read_text(errors="replace")
+                found += read_figures(text)
+                broken = broken or bool(CRASH.search(text))
+        figures[corner] = found if found and not broken else None
+    # signoff sim also exits 1 for a row that is only missed, such as psrr, so the logs decide
+    if done.returncode != 0 and None in figures.values():
+        print(done.stdout + done.stderr, file=sys.stderr)
     return figures
 
 
@@ -45,25 +52,36 @@ def values(figures, names):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="A bench on a patched copy of the project against the clean project.")
-    parser.add_argument("patch", help="patch for patch -p1")
+    parser.add_argument("patch", help="patch for patch -p1, or several with commas between them, applied in that order")
     parser.add_argument("bench")
     parser.add_argument("figures", help="figures to compare, with commas between them")
     parser.add_argument("--corners", default="tt")
+    parser.add_argument("--extracted", action="store_true",
+                        help="both trees on the drawn core; only for patches that leave the core's circuits alone")
     args = parser.parse_args(argv)
 
-    patch = (ROOT / args.patch).resolve()
-    name = patch.stem
+    patches = [(ROOT / path).resolve() for path in args.patch.split(",")]
+    name = "+".join(patch.stem for patch in patches)
     corners = args.corners.split(",")
     names = args.figures.split(",")
-    copy = ROOT / VARIANTS / name
+    suffix = ".extracted" if args.extracted else ""
+    copy = ROOT / VARIANTS / f"{name}{suffix}"
     copy_project(copy)
-    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    if applied.returncode != 0:
-        print(f"error: {args.patch} does not apply to the work tree\n{applied.stdout}{applied.stderr}", file=sys.stderr)
-        return 1
+    for path, patch in zip(args.patch.split(","), patches):
+        applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+        if applied.returncode != 0:
+            print(f"error: {path} does not apply to the work tree\n{applied.stdout}{applied.stderr}", file=sys.stderr)
+            return 1
+    if args.extracted:
+        gds = ROOT / "build/gds/core.gds"
+        if not gds.is_file():
+            print("error: --extracted needs build/gds/core.gds (make gds)", file=sys.stderr)
+            return 1
+        (copy / "build/gds").mkdir(parents=True, exist_ok=True)
+        shutil.copy(gds, copy / "build/gds/core.gds")
 
-    clean = simulate(ROOT, args.bench, corners, VARIANTS / f"{name}.clean")
-    variant = simulate(copy, args.bench, corners, Path("build/signoff/variant"))
+    clean = simulate(ROOT, args.bench, corners, VARIANTS / f"{name}{suffix}.clean", args.extracted)
+    variant = simulate(copy, args.bench, corners, Path("build/signoff/variant"), args.extracted)
 
     failed = False
     print(f"{args.bench} at {', '.join(corners)}, clean against {name}")
