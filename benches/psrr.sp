@@ -22,7 +22,7 @@ if settle > 1e-3
   quit 1
 end
 
-save outp outn
+save outp outn in1
 ac dec 50 10k 1g
 let gain_db = db(v(outp) - v(outn))
 wrdata psrr.txt gain_db
@@ -39,6 +39,14 @@ foreach spot 100k 1meg 10meg 100meg
   let spot_db = 0
   meas ac spot_db find gain_db at=$spot
   echo "psrr_at_$spot = $&spot_db"
+end
+
+* ripple on the first input, which the cells turn into current
+let in_vv = mag(v(in1))
+foreach spot 1meg 300meg
+  let spot_vv = 0
+  meas ac spot_vv find in_vv at=$spot
+  echo "in_ripple_at_$spot = $&spot_vv"
 end
 .endc
 .end

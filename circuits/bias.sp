@@ -18,7 +18,7 @@ xsi refa kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xmpa ntd refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.4 ps=51.4 ; 40 uA into the tail diode
 xmta ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9 ; tail copy at 1/10
 xmna pbd ntd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.9 ps=24.9 ; 40 uA out of the booster diode
-xmpb pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.7 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9 ; booster source copy at 1/12
+xmpb pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=3 ad=1.81 as=1.81 pd=14.3 ps=14.3 ; booster source copy at 1/12
 xmnc vcd ntd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA out of the clamp copy
 xmpk vkd refa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.1 uA for the keeper copy
 
@@ -57,7 +57,7 @@ xrd4 rdeg4 vss vss sky130_fd_pr__res_high_po w=4 l=4.1
 xm1r rx rgate rin rin sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 ; m1 copy, own p-well
 xd1r rgate rgate rmid rmid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 ; booster load copy
 xd2r rmid rmid vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
-xmsp rgate pbd vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.7 nf=1 ad=3.77 as=3.77 pd=26.6 ps=26.6 ; a quarter of the booster load current, 28 uA
+xmsp rgate pbd vdd vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.35 nf=2 ad=1.45 as=1.45 pd=9.82 ps=9.82 ; a quarter of the booster load current, 28 uA
 xmrc vss vclamp rin rin sky130_fd_pr__pfet_01v8 w=250 l=0.18 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5 ; clamp at 1/4, so the replica sees what a clamp takes at rest
 
 * replica of the first combiner: 8 units of r1 for a quarter of twice the current

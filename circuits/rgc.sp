@@ -6,7 +6,7 @@ xm1 out gate in in sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.86 as=9.86
 
 * booster
 xm2 boost in vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.9 ps=72.9 ; gm2 near 6.7 mS at 0.37 mA, the input rests at vgs2
-xmp boost pboost vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.7 nf=24 ad=36.3 as=36.3 pd=257 ps=257 ; regular vt and long for its output resistance, since pboost takes any level; 0.43 mA with 0.19 V across it at ss_cold
+xmp boost pboost vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=36 ad=18.15 as=18.15 pd=145.5 ps=145.5 ; small, because its drain and gate capacitance carry vdd into boost above 100 MHz; short for the 0.19 V it has at ss_cold
 
 * booster load
 * a half-size diode copy of m1 over m2 takes the place of a resistor to a shared level, so its level follows

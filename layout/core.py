@@ -7,7 +7,7 @@ import klayout.db as db
 # device sizes of rgc.sp and comb1.sp, w over all nf fingers
 M1 = dict(model="nfet_lvt", w=64, l=0.15, nf=16)    # xm1, common gate, in its own p-well tied to in
 M2 = dict(model="nfet_lvt", w=64, l=0.15, nf=16)    # xm2, booster
-MP = dict(model="pfet", w=240, l=0.7, nf=24)        # xmp, booster current source
+MP = dict(model="pfet", w=120, l=0.35, nf=36)       # xmp, booster current source
 D1 = dict(model="nfet_lvt", w=32, l=0.15, nf=8)     # xd1, booster load, in its own p-well tied to mid
 D2 = dict(model="nfet_lvt", w=32, l=0.15, nf=8)     # xd2
 MC = dict(model="nfet", w=80, l=0.5, nf=8)          # xmc, sink cascode
@@ -18,6 +18,7 @@ MC3 = dict(model="pfet", w=160, l=0.35, nf=16)      # xmc3, the cascode under m3
 R1 = dict(w=2, l=5.53)                              # one of the four units of r1
 RS = dict(w=4, l=1.15)                              # one of the four units of rs
 CS = dict(w=22, l=22)                               # xcs, mim capacitor from src to vss
+ROW2 = 11.8                                         # least height of the row of xd2 and xmp
 
 LAYERS = {"nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
           "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
@@ -279,7 +280,8 @@ def rgc_plan():
     p["nw0"] = 1.6 + mos_width(D2) + 0.41
     p["xp"] = p["nw0"] + 1.3
     # row 1: a deep n-well holding the p-wells of xd1 and m1
-    p["dy0"] = p["y2"] + max(fw(MP) + 1.8, fw(D2) + 1.5)
+    # row 2 keeps the height that xmp had with 10 um fingers, because the x routes to the centre strip are placed for it
+    p["dy0"] = p["y2"] + max(fw(MP) + 1.8, fw(D2) + 1.5, ROW2)
     p["w1"] = 1.0 + mos_width(D1) + 0.56
     p["w2"] = 1.0 + mos_width(M1) + 0.48
     p["dy1"] = p["dy0"] + 2.06 + max(1.35 + fw(M1) + 1.21 + 0.18, 1.13 + fw(D1) + 1.25 + 0.2)
@@ -365,7 +367,7 @@ def rgc(pen):
     via(pen, xb1, d1["yd"], "m2", "m3")
     # mid: xd2 drain and gate to xd1 source and body, in m2 across xmp's drain stripes, then m3
     xm = p["xp"] + 0.95
-    ym = g5((d2["yd"] + mp["g"][1]) / 2)
+    ym = g5(min((d2["yd"] + mp["g"][1]) / 2, y2 + fw(MP) - 0.3))   # over xmp's diffusion, clear of its gate pad
     wire(pen, "m2", [(d2["xc"][-2], d2["yd"]), (d2["xc"][-2], ym), (xm, ym)], 0.3)
     wire(pen, "m3", [(xm, ym), (xm, d1["ys"])], 0.4)
     via(pen, xm, ym, "m2", "m3")
