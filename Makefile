@@ -106,10 +106,10 @@ walk: venv
 PSRR_PATHS := psrr_ripple_input psrr_ripple_comb1 psrr_ripple_bias psrr_ripple_restore psrr_ripple_back
 psrr-paths: $(GDS) | $(VENV)/bin/python
 	@for path in $(PSRR_PATHS); do \
-		$(PYTHON) tools/variant.py benches/variants/$$path.patch psrr psrr_db,psrr_mhz \
+		$(PYTHON) tools/variant.py benches/variants/$$path.patch psrr psrr_db,psrr_mhz,in_ripple_at_1meg,in_ripple_at_300meg \
 			--corners tt,ss_hot,ss_cold,ff_cold,ff_hot || exit 1; \
-		$(PYTHON) tools/variant.py benches/variants/psrr_cells_small.patch,benches/variants/$$path.patch psrr psrr_db,psrr_mhz \
+		$(PYTHON) tools/variant.py benches/variants/psrr_cells_small.patch,benches/variants/$$path.patch psrr psrr_db,psrr_mhz,in_ripple_at_1meg,in_ripple_at_300meg \
 			--corners tt,ss_hot,ss_cold,ff_cold,ff_hot || exit 1; \
 	done
-	$(PYTHON) tools/variant.py benches/variants/psrr_cells_small.patch psrr psrr_db,psrr_mhz --corners tt,ss_hot,ss_cold,ff_cold,ff_hot
-	$(PYTHON) tools/variant.py benches/variants/psrr_cells_small.patch psrr psrr_db,psrr_mhz --corners tt,ss_hot,ss_cold,ff_cold,ff_hot --extracted
+	$(PYTHON) tools/variant.py benches/variants/psrr_cells_small.patch psrr psrr_db,psrr_mhz,in_ripple_at_1meg,in_ripple_at_300meg --corners tt,ss_hot,ss_cold,ff_cold,ff_hot
+	$(PYTHON) tools/variant.py benches/variants/psrr_cells_small.patch psrr psrr_db,psrr_mhz,in_ripple_at_1meg,in_ripple_at_300meg --corners tt,ss_hot,ss_cold,ff_cold,ff_hot --extracted
