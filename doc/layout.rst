@@ -12,7 +12,7 @@ Floorplan
 
 The two pairs sit on the two diagonals of a 2 by 2 array, rgc1 and rgc2 (pair a) on one and rgc3 and rgc4 (pair b) on the other, so both pairs share one centroid. Each buffer is mirrored so that the drain bus of its M1 faces the centre strip and its input faces the outer edge. A band between the upper and the lower buffers carries nsink, ncas, pcas and pboost on metal 4 past all four channels.
 
-Each buffer has three rows. The sink stack, its degeneration and the booster M2 sit next to the band, the booster load xd2 and the booster source xmp in the middle, and the deep n-well with the p-wells of M1 and xd1 at the outer edge.
+Each buffer has three rows. The sink stack, its degeneration and the booster M2 sit next to the band, the booster load xd2 and the booster source xmp in the middle, and the deep n-well with the p-wells of M1 and xd1 at the outer edge. The middle row keeps the height that xmp had with 10 um fingers, because the routes of x to the centre strip are placed for it.
 
 The centre strip is mirrored about the band, with the letters of the two pairs swapped in the lower half. Outward from the band it holds:
 

@@ -145,8 +145,9 @@ The following targets are not part of `make test`.
 | `make noise-nsink-short` | in_ua at tt, ss_hot and ff_cold with the nsink filter resistor of the bias block shorted, against the clean project |
 | `make stability-weak-load` | pm_deg of the four booster loops at tt, ss_hot and ff_cold with the booster load diodes at half width, against the clean project |
 | `make noise-attempts` | the three attempts on the noise stretch (`doc/notes/noise-stretch.rst`), each against the clean project: in_ua, zt_db and bw_mhz at every corner, p_mw at tt and the noise contributions by block at tt and ff_hot |
+| `make psrr-paths` | psrr_db, its frequency and the first input's ripple at every corner with the ripple on one group of supply branches at a time, each with the cells as drawn and at 0.02 pF, against the clean project (Supply rejection, section Paths) |
 
-The last three apply patches from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout.
+The last four apply patches from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout, except the run of `make psrr-paths` with `--extracted`, whose patch leaves the core alone and which copies the drawn core in.
 
 `tools/netlist_check.py`, run by pytest, holds every block in `circuits/` to kit devices only: no ideal source, controlled source, switch or resistor, every MOS with its junction areas, and every plain capacitor marked as a wire-load estimate. The same tests check that the corners reach both ends of the supply and temperature ranges, because kind models in signoff does not check either.
 
