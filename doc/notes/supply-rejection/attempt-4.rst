@@ -186,7 +186,7 @@ The other rows on the extracted core, before and after, at tt, ss_hot, ss_cold, 
      - 67.1
      - 47.5
 
-The rows that were missed before stay missed, each a little closer to its limit. noise_stretch gives 0.341 uA at ff_hot against 0.25 uA (0.344 uA before). x_level_a_mismatch and x_level_b_mismatch, at 3 sigma of 30 samples against 1 %, give 1.78, 1.82, 1.63, 1.83 and 2.23 % for pair a and 1.72, 1.74, 1.64, 1.80 and 2.10 % for pair b at the five corners, against 2.14, 2.05, 2.00, 2.28 and 2.44 % and 2.28, 2.32, 2.08, 2.36 and 2.95 % before (``signoff sim signoff/tica.toml levels --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` with its samples, 2026-12-21). The benches func, offset, overload_hard, startup, threshold, one_cell, burst, the ambient benches and the model were not run for this attempt.
+The rows that were missed before stay missed, each a little closer to its limit. noise_stretch gives 0.341 uA at ff_hot against 0.25 uA (0.344 uA before). x_level_a_mismatch and x_level_b_mismatch, at 3 sigma of 30 samples against 1 %, give 1.78, 1.82, 1.63, 1.83 and 2.23 % for pair a and 1.72, 1.74, 1.64, 1.80 and 2.10 % for pair b at the five corners, against 2.14, 2.05, 2.00, 2.28 and 2.44 % and 2.28, 2.32, 2.08, 2.36 and 2.95 % before (``signoff sim signoff/tica.toml levels --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` with its samples, 2026-12-21). ``signoff sim signoff/tica.toml func startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2`` on the same day meets function_tt, function (99.7 to 100.5 %) and startup at every corner after the change. The benches offset, overload_hard, threshold, one_cell, burst, the ambient benches and the model were not run for this attempt.
 
 Why it fell short
 -----------------
