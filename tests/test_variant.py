@@ -37,3 +37,9 @@ def test_a_corner_of_another_bench_or_no_output_is_not_stopped():
     lines = ["ambient_step tt: ngspice: error: the transient stopped"]
     assert not variant.stopped(lines, "overload_ambient", "tt")
     assert not variant.stopped([], "overload_ambient", "tt")
+
+
+def test_a_log_with_an_ngspice_error_counts_as_a_crash():
+    assert variant.CRASH.search("Error: no such vector w3\n")
+    assert variant.CRASH.search("doAnalyses: TRAN:  Timestep too small; time = 2e-08\n")
+    assert not variant.CRASH.search("err_mv = 3.37\n")
