@@ -115,16 +115,16 @@ both resistor corners) are recorded in ``doc/crossings.rst``.
 Characteristics
 ---------------
 
-Every transistor figure below comes from the last release run of ``signoff/tica.toml`` of 2026-12-21, on the
-design with the restorers and the clamps for 20 mA, which simulated
-the extracted core (capacitance only, 460 devices) with the other blocks as schematics with their junction areas
+Every transistor figure below comes from the release run of ``signoff/tica.toml`` of 2026-12-21 started at 14:23,
+on the design with the restorers, the clamps for 20 mA and the booster source of 120/0.35, which simulated
+the extracted core (capacitance only, 508 devices) with the other blocks as schematics with their junction areas
 and estimated wire loads. signoff labels such rows "met on the schematic" because those blocks have no layout.
 Model figures come from the model fitted in the same run, and layout figures from ``signoff run
 signoff/core.toml`` of 2026-12-21. The rows down to the transimpedance spread are those of the specification.
 Below them come the core's area and bandwidth from its own configuration, and the project's rows, each added for
 a finding of the design review, of the crossings or of the work past the specification. The supply rejection row
-is missed above 30 MHz and is recorded as out of reach after three attempts (see Supply rejection). The ambient
-step at ss_hot and x under mismatch are missed and listed in ``signoff/pending`` (see Ambient light and overloads).
+is missed above 30 MHz and is recorded as out of reach after four attempts (see Supply rejection), and x under
+mismatch is recorded as out of reach after three (see Ambient light and overloads).
 
 .. list-table::
    :header-rows: 1
@@ -142,22 +142,22 @@ step at ss_hot and x under mismatch are missed and listed in ``signoff/pending``
      - extracted core
    * - Bandwidth of each input at -3 dB (MHz)
      - at least 140
-     - 148.6
+     - 146.6
      - ss_hot
      - extracted core
    * - Differential output offset, 3 sigma of 30 mismatch samples (mV)
      - within 15
-     - -10.03
+     - -11.39
      - tt
      - extracted core
    * - Input-referred noise, output noise from 1 MHz to 1 GHz over the 10 MHz transimpedance (uA rms)
      - at most 0.4
-     - 0.344
+     - 0.341
      - ff_hot
      - extracted core, from .noise
    * - Pulse peak from its best-fit line, 10 to 60 uA (%)
      - at most 5
-     - 3.45
+     - 3.46
      - ss_hot
      - extracted core
    * - Output from its baseline 30 ns after the peak of a 2 mA pulse on one input (mV)
@@ -167,12 +167,12 @@ step at ss_hot and x under mismatch are missed and listed in ``signoff/pending``
      - extracted core
    * - Power from the supply (mW)
      - at most 15
-     - 8.64
+     - 8.51
      - tt
      - extracted core
    * - Model pulse peak against the transistors, worst input and amplitude (dB)
      - at most 1
-     - 0.376
+     - 0.373
      - ff_hot
      - model against the extracted core
    * - Combining, peak of 4 x 5 uA over that of 1 x 20 uA (%)
@@ -182,7 +182,7 @@ step at ss_hot and x under mismatch are missed and listed in ``signoff/pending``
      - extracted core
    * - Phase margin of every loop (deg)
      - at least 45
-     - 52.1
+     - 52.2
      - ff_cold
      - extracted core
    * - Reference current after a supply ramp over its operating point
@@ -192,12 +192,12 @@ step at ss_hot and x under mismatch are missed and listed in ``signoff/pending``
      - extracted core
    * - Input-referred noise, stretch (uA rms)
      - at most 0.25
-     - 0.344, missed
+     - 0.341, missed
      - ff_hot
      - extracted core, from .noise
    * - Transimpedance spread across the inputs, 3 sigma of 30 samples, stretch (dB)
      - at most 0.6
-     - 0.225
+     - 0.148
      - tt
      - extracted core
    * - Core area (um2)
@@ -207,7 +207,7 @@ step at ss_hot and x under mismatch are missed and listed in ``signoff/pending``
      - core layout
    * - Core bandwidth, each input to its pair's output current (MHz)
      - at least 220
-     - 229
+     - 222.3
      - ss_hot
      - extracted core alone
    * - Peak return ratio of the reference loop (dB)
@@ -217,7 +217,7 @@ step at ss_hot and x under mismatch are missed and listed in ``signoff/pending``
      - extracted core
    * - Rest current of each clamp (uA)
      - at most 5
-     - 0.127
+     - 0.121
      - ff_hot
      - extracted core
    * - Clamp current added by a 60 uA pulse, over 60 uA (%)
@@ -227,7 +227,7 @@ step at ss_hot and x under mismatch are missed and listed in ``signoff/pending``
      - extracted core
    * - Rest level of sum against 32/49 of vdd (%)
      - within 2
-     - +1.46
+     - +1.45
      - ff_cold
      - extracted core
    * - Replica sink and cascode over their saturation voltage (mV)
@@ -237,52 +237,52 @@ step at ss_hot and x under mismatch are missed and listed in ``signoff/pending``
      - extracted core
    * - Drop of x below vdd against the replica's (%)
      - within 1
-     - +0.103
+     - +0.100
      - ff_cold
      - extracted core
    * - The same under mismatch, each pair, 3 sigma of 30 samples (%)
      - within 1
-     - 2.28, missed
+     - 1.75, missed, out of reach
      - tt
      - extracted core
    * - Clamp threshold (uA)
      - at least 250
-     - 565
+     - 567
      - ff_hot
      - extracted core
    * - Differential output over a ripple on vdd, inputs dark, worst from 10 kHz to 1 GHz (dB)
      - at most -20
-     - +12.5, missed, out of reach
+     - +10.64, missed, out of reach
      - ss_cold
      - extracted core
    * - Bandwidth with one cell on each input over that with the four cells on input 1
      - at least 1.1
-     - 1.134
+     - 1.145
      - ff_cold
      - extracted core
    * - Peak of input 1 during a 20 mA pulse on it (V)
      - at most 1.98
-     - 1.818
+     - 1.817
      - ss_cold
      - extracted core
    * - That peak over vdd (V)
      - at most 0.3
-     - +0.198
+     - +0.197
      - ss_cold
      - extracted core
    * - Output from its baseline 30 ns after a 20 mA pulse (mV)
      - at most 5
-     - 4.14
+     - 4.13
      - ff_cold
      - extracted core
    * - Transimpedance with 50 uA of ambient light on every input (dBOhm)
      - at least 70
-     - 72.80
+     - 72.83
      - ff_hot
      - extracted core
    * - Bandwidth with 50 uA of ambient light on every input (MHz)
      - at least 140
-     - 144.4
+     - 143.0
      - ss_hot
      - extracted core
    * - Combining with 50 uA of ambient light on every input (%)
@@ -292,12 +292,12 @@ step at ss_hot and x under mismatch are missed and listed in ``signoff/pending``
      - extracted core
    * - Output 10 us after each ramp of a 50 uA ambient step on input 1 (mV)
      - at most 5
-     - 5.49, missed
+     - 4.53
      - ss_hot
      - extracted core
    * - Output 1 us after 20 pulses of 2 mA at 1 MHz on input 1 (mV)
      - at most 15
-     - 12.42
+     - 12.48
      - ff_cold
      - extracted core
 
@@ -313,7 +313,7 @@ interpolates between the two pulses on either side on log scales. Against the bi
 agreed to within 0.6 % at the five corners on the schematic and at tt and ss_hot on the extracted core, in runs of
 2026-12-21 on the design before the cascodes. Its row
 holds it above 250 uA, the largest amplitude at which the model is held to the transistors. The values below are
-those of the last release run, with the clamp of 1000/0.18.
+those of the release run of 2026-12-21 started at 14:23, with the clamp of 1000/0.18.
 
 .. list-table::
    :header-rows: 1
@@ -325,16 +325,16 @@ those of the last release run, with the clamp of 1000/0.18.
      - ff_cold
      - ff_hot
    * - Clamp threshold (uA)
-     - 927
-     - 681
-     - 1240
-     - 1124
-     - 565
+     - 929
+     - 684
+     - 1244
+     - 1126
+     - 567
 
 The output is already at its limit well below the threshold, so the clamp shapes the recovery from an overload
 and not the pulse peak. During a 2 mA pulse the clamp takes 1.52 to 1.81 mA and the input rises 0.64 to 0.90 V.
 A 20 mA pulse takes the input to 1.49 V (ff_hot) to 1.82 V (ss_cold), which is at most 0.20 V over vdd, and the
-output is back within 4.2 mV of its baseline 30 ns later (last release run). The clamp's peak currents and the
+output is back within 4.2 mV of its baseline 30 ns later (release run of 2026-12-21, 14:23). The clamp's peak currents and the
 input's rise during a 2 mA pulse come from ``signoff sim`` of the overload bench at the five corners on
 2026-12-21, with the clamp of 1000/0.18 (``doc/notes/clamp-hard-overload.rst``).
 
@@ -346,7 +346,7 @@ bandwidth of one input. ``benches/one_cell.sp`` compares the combiner with a 2 p
 against the same combiner with the four cells in parallel on input 1 (8 pF behind 12.5 Ohm) and inputs 2 to 4
 left open. Both see the same total capacitance and photocurrent, so their transimpedance at 10 MHz agrees to
 within 0.01 dB. The bandwidth is taken from each case's own 10 MHz transimpedance, as in the ac bench. The
-figures below come from the last release run of 2026-12-21 on the extracted core. The project row combining_bw holds
+figures below come from the release run of 2026-12-21 (14:23) on the extracted core. The project row combining_bw holds
 the ratio at 1.1 or more at every corner.
 
 .. list-table::
@@ -357,65 +357,64 @@ the ratio at 1.1 or more at every corner.
      - One input (MHz)
      - Ratio
    * - tt
-     - 180.5
-     - 156.5
-     - 1.153
+     - 178.7
+     - 153.1
+     - 1.167
    * - ss_hot
-     - 148.6
-     - 125.5
-     - 1.184
+     - 146.6
+     - 121.8
+     - 1.203
    * - ss_cold
-     - 185.4
-     - 147.4
-     - 1.258
+     - 185.6
+     - 146.0
+     - 1.271
    * - ff_cold
-     - 215.0
-     - 189.5
-     - 1.134
+     - 213.3
+     - 186.3
+     - 1.145
    * - ff_hot
-     - 169.2
-     - 138.3
-     - 1.223
+     - 167.2
+     - 134.8
+     - 1.240
 
-With one large cell the bandwidth at ss_hot falls to 125.5 MHz, below the 140 MHz of the bandwidth row.
+With one large cell the bandwidth at ss_hot falls to 121.8 MHz, below the 140 MHz of the bandwidth row.
 
 Supply rejection
 ----------------
 
 The psrr bench puts 1 V of ac on vdd with the inputs dark and reads the differential output from 10 kHz to 1 GHz.
-On the extracted core the output stays at -16.6 to -22.8 dB at 100 kHz and -11.1 to -21.3 dB at 10 MHz, and rises
-to +4.0, +5.4, +12.5, +2.3 and +1.3 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot between 330 and 580 MHz (last
-release run of 2026-12-21). Above about 30 MHz the ripple on the four inputs, through their 2 pF cells, sets the
-figure. The worst figure was +9.8 dB before the clamps of 1000/0.18, which put about 0.8 pF more on each input,
-and the restorers. The limit of -20 dB is missed there and recorded as out of reach
-(``doc/notes/supply-rejection.rst``). At tt a ripple of 1 mV at 10 MHz is worth about 15 nA at the input
-(-21.3 dB over 5.9 kOhm), against 0.32 uA of noise.
+On the extracted core the output stays at -17.3 to -23.6 dB at 100 kHz and -11.8 to -21.1 dB at 10 MHz, and rises
+to -3.4, -1.2, +10.6, -5.7 and -1.9 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot between 270 and 480 MHz
+(release run of 2026-12-21, 14:23). Above about 30 MHz the ripple on the four inputs, through their 2 pF cells,
+sets the figure. The booster source of 120/0.35 took the worst figure from +12.5 to +10.6 dB. The limit of -20 dB
+is missed there and recorded as out of reach after four attempts (``doc/notes/supply-rejection.rst``). At tt a
+ripple of 1 mV at 10 MHz is worth about 15 nA at the input (-21.1 dB over 5.9 kOhm), against 0.32 uA of noise.
 
 Ambient light and overloads
 ---------------------------
 
 Ambient light puts a dc current on every input, which the sinks would otherwise have to take from M1, so x would
 rise and M3 lose current. A restorer for each pair (``circuits/restore.sp``, ``doc/notes/restorer.rst``) holds the
-pair's x at the replica's rx by adding sink current at the pair's two inputs. It holds x 2 to 4 mV above rx, so a
+pair's x at the replica's rx by adding sink current at the pair's two inputs. It holds x 3 to 4 mV above rx, so a
 dark pair's restorer turns its sinks off and rests on a floor where they carry tens of nA. With 50 uA on every
-input the transimpedance is 72.80 to 76.38 dBOhm, against 63.9 dBOhm at ss_hot without the restorers, and the
-bandwidth is at least 144.4 MHz (ss_hot). From 0 to 100 uA of ambient light on every input the transimpedance of
+input the transimpedance is 72.83 to 76.39 dBOhm, against 63.9 dBOhm at ss_hot without the restorers, and the
+bandwidth is at least 143.0 MHz (ss_hot). From 0 to 100 uA of ambient light on every input the transimpedance of
 input 1 rises by 0.3 to 1.2 dB (1.2 dB at ff_cold).
 
 .. image:: ambient_zt.png
 
-A 50 uA step on input 1 with 2 us ramps, held for 20 us, leaves the output within 1.8 mV of its level before the
-step 10 us after each ramp at tt, ss_cold and ff_cold, and within 3.7 mV at ff_hot. At ss_hot the rising edge
-leaves 5.49 mV, 0.49 mV over the row's limit. The restorer's loop crosses over with 52 to 61 deg of margin with
-50 uA on every input.
+A 50 uA step on input 1 with 2 us ramps, held for 20 us, leaves the output within 2.8 mV of its level before the
+step 10 us after each ramp at tt, ss_cold and ff_cold, within 3.3 mV at ff_hot and within 4.53 mV at ss_hot,
+where the rising edge leaves the most. The restorer's loop has 52.2 to 61.1 deg of margin with 50 uA on every
+input.
 
 .. image:: ambient_step.png
 
 Each clamp holds a 20 mA pulse on its input to at most 1.818 V and 0.198 V above vdd (ss_cold), within the
 ratings of the booster's gate and of M1's p-well, and the output is back within 4.14 mV of its baseline 30 ns
-later. A burst of 20 pulses of 2 mA at 1 MHz on input 1 leaves the output 7.9 to 12.4 mV off its baseline 1 us
-after the last pulse. The low-pass accounts for 84 to 100 % of that, since ref follows the average of sum's
-excursions: ref is 3.2 to 5.4 mV low at that time, and sum within 0.75 mV of its level.
+later. A burst of 20 pulses of 2 mA at 1 MHz on input 1 leaves the output 7.8 to 12.5 mV off its baseline 1 us
+after the last pulse. The low-pass accounts for 97 to 101 % of that, since ref follows the average of sum's
+excursions: ref is 3.4 to 5.5 mV low at that time, and sum within 0.12 mV of its level.
 
 .. list-table::
    :header-rows: 1
@@ -427,36 +426,38 @@ excursions: ref is 3.2 to 5.4 mV low at that time, and sum within 0.75 mV of its
      - ff_cold
      - ff_hot
    * - Ambient step, rising and falling edge (mV)
-     - 1.41, 0.79
-     - 5.49, 0.05
-     - 0.57, 0.30
-     - 0.42, 1.79
-     - 3.70, 0.58
+     - 0.48, 2.21
+     - 4.53, 1.58
+     - 0.02, 1.32
+     - 1.13, 2.77
+     - 3.28, 0.37
    * - Burst, output shift (mV)
-     - 11.98
-     - 10.68
-     - 8.72
-     - 12.42
-     - 7.90
+     - 11.93
+     - 10.18
+     - 8.96
+     - 12.48
+     - 7.83
    * - Burst, shift that ref alone gives (mV)
-     - 11.30
-     - 8.99
-     - 7.54
-     - 12.44
-     - 7.26
+     - 11.95
+     - 9.92
+     - 8.90
+     - 12.63
+     - 7.69
 
-All figures of this section come from the last release run of 2026-12-21. Two parts are still open. The restorer
-only adds sink current, so a pair whose x sits below the replica's keeps its mismatch: x under mismatch is 2.28 %
-at 3 sigma of 30 samples at tt (2.08 % at ss_cold) against 1 %. And the restorer has no hold: with 50 uA of
-ambient light on both inputs of a pair, a 2 mA pulse leaves the output 10 to 51 mV off its baseline 30 ns after
-its peak (schematic netlists, ``signoff sim`` of 2026-12-21). In the dark the restorer rests on its floor, where a
-pulse's push does not reach the sinks, so the recovery, recovery_hard and burst rows are met.
+All figures of this section so far come from the release run of 2026-12-21 started at 14:23. Two parts are
+still open. The restorer only adds sink current, so a pair whose x sits below the replica's keeps its mismatch: x
+under mismatch is 1.75 % at 3 sigma of 30 samples at tt (1.61 % at ss_cold) against 1 %, and the row is recorded as
+out of reach after three attempts (``doc/notes/x-level-mismatch.rst``). And the restorer has no hold: with 50 uA
+of ambient light on every input, a 2 mA pulse leaves the output 12 to 56 mV off its baseline 30 ns after its flat
+top (schematic netlists, ``make hold-attempts`` of 2026-12-21, whose three attempts at a hold are recorded in
+``doc/notes/restorer.rst``). In the dark the restorer rests on its floor, where a pulse's push does not reach the
+sinks, so the recovery, recovery_hard and burst rows are met.
 
 Channel model
 -------------
 
 ``model/tica.py`` gives each input a gain, a dominant pole, an offset, an input noise density and a soft output
-limit. ``doc/model.rst`` gives its equations and the fit. The parameters below were fitted in the last release run.
+limit. ``doc/model.rst`` gives its equations and the fit. The parameters below were fitted in the release run of 2026-12-21 (14:23).
 The four inputs agree to within 0.1 % in every parameter at each corner, because the fit runs without mismatch.
 The offset is the systematic one and is below 1 uV at every corner.
 
@@ -472,41 +473,41 @@ The offset is the systematic one and is below 1 uV at every corner.
      - Model error (dB)
    * - tt
      - 5938
-     - 180.4
+     - 178.6
      - 19.3
      - 825
      - 3.55
-     - 0.124
+     - 0.126
    * - ss_hot
      - 6435
-     - 148.6
-     - 20.4
+     - 146.5
+     - 20.5
      - 861
      - 3.30
-     - 0.296
+     - 0.299
    * - ss_cold
      - 4588
-     - 185.4
-     - 17.5
+     - 185.6
+     - 18.0
      - 656
      - 4.10
-     - 0.140
+     - 0.135
    * - ff_cold
      - 5357
-     - 214.9
+     - 213.2
      - 17.6
      - 721
      - 4.35
-     - 0.134
+     - 0.135
    * - ff_hot
-     - 4221
-     - 169.2
+     - 4222
+     - 167.2
      - 21.1
      - 708
      - 7.40
-     - 0.376
+     - 0.373
 
-The worst gap is at most 0.38 dB (ff_hot). An integrator can use the model alone:
+The worst gap is at most 0.37 dB (ff_hot). An integrator can use the model alone:
 
 .. code-block:: text
 
@@ -520,7 +521,7 @@ Walk error
 ----------
 
 The walk error is the crossing time of a pulse less that of a pulse at the clamp level, at a comparator threshold
-of 15 mV on the differential output. The threshold sits above the 3 sigma offset (10 mV) with room for the output
+of 15 mV on the differential output. The threshold sits above the 3 sigma offset (11.4 mV) with room for the output
 noise. ``make walk`` computes it from the model at every corner, for each input, and reports
 the worst input.
 
@@ -556,11 +557,11 @@ floorplan.
 Sign-off
 --------
 
-``signoff run signoff/tica.toml --release`` of 2026-12-21, the last of that day, ended SIGNOFF FAIL. The release
-bars admit no open row but those recorded as out of reach, and four rows of that run are open in
-``signoff/pending``: the supply rejection row (out of reach), the ambient step at ss_hot, and x of each pair under
-mismatch. Every other row that gates was met at every corner, and of the two stretch rows the noise row was
-missed. The three planted circuit faults were caught in copies of the project, as listed below.
+``signoff run signoff/tica.toml --release`` of 2026-12-21, started at 14:23, ended SIGNOFF OPEN. The three rows
+that failed are recorded as out of reach and listed in ``signoff/pending``: the supply rejection row, after four
+attempts, and x of each pair under mismatch, after three. Every other row that gates was met at every corner, and of
+the two stretch rows the noise row was missed. The three planted circuit faults were caught in copies of the
+project, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -573,26 +574,26 @@ missed. The three planted circuit faults were caught in copies of the project, a
      - reference current ratio 2.5e-8 at ss_cold, and outside its limits at 3 of 5 corners
    * - Keeper copy hung from divider tap d8 in place of d6
      - spec:model
-     - model error 0.71 to 1.94 dB (1.94 at ss_hot), outside its limit at 4 of 5 corners, against 0.12 to 0.38 dB in
+     - model error 0.71 to 1.94 dB (1.94 at ss_hot), outside its limit at 4 of 5 corners, against 0.13 to 0.37 dB in
        the clean run
    * - Restorer integrator drawn at a tenth of its side, 6.5 fF in place of 0.65 pF
      - spec:stability
-     - phase margin 24.2 deg at ff_cold, and 5 loops outside the limit, against at least 52.1 deg in the clean run
+     - phase margin 24.3 deg at ff_cold, and 5 loops outside the limit, against at least 52.2 deg in the clean run
 
-``signoff run signoff/core.toml`` of 2026-12-21, the last of that day, ended SIGNOFF PASS, and its layout fault
-(a gate finger of M3a on the other pair's x) was caught by LVS.
+``signoff run signoff/core.toml`` of 2026-12-21, run after the booster source was redrawn, ended SIGNOFF PASS, and
+its layout fault (a gate finger of M3a on the other pair's x) was caught by LVS.
 
 Known limits
 ------------
 
-- The noise stretch goal of 0.25 uA is missed, with 0.344 uA at ff_hot. It stands in ``signoff/pending``, with
-  three attempts in ``doc/notes/noise-stretch.rst``. The clamps of 1000/0.18 raised it from 0.323 uA.
-- The supply rejection is missed above 30 MHz (+12.5 dB at ss_cold), out of reach without a quiet supply for the
+- The noise stretch goal of 0.25 uA is missed, with 0.341 uA at ff_hot. It stands in ``signoff/pending``, with
+  three attempts in ``doc/notes/noise-stretch.rst``.
+- The supply rejection is missed above 30 MHz (+10.6 dB at ss_cold), out of reach without a quiet supply for the
   input stages (``doc/notes/supply-rejection.rst``).
-- The ambient step leaves 5.49 mV at ss_hot against 5 mV, and x of each pair under mismatch is 2.28 % at 3 sigma
-  against 1 %, because the restorer only adds sink current (``doc/notes/restorer.rst``).
-- The restorer has no hold. With ambient light a 2 mA pulse leaves the output 10 to 51 mV off 30 ns after its
-  peak.
+- x of each pair under mismatch is 1.75 % at 3 sigma against 1 %, because the restorer only adds sink current and
+  the core's own R1 and sink degeneration give 0.52 % at one sigma (``doc/notes/x-level-mismatch.rst``).
+- The restorer has no hold. With ambient light a 2 mA pulse leaves the output 12 to 56 mV off 30 ns after its flat
+  top (``doc/notes/restorer.rst``, section Hold).
 - A 20 mA pulse takes the input to 1.961 V at ss, 1.98 V, -40 C with low resistors, outside the locked corners,
   against the 1.98 V that the gate of M2 takes (``doc/notes/clamp-hard-overload.rst``).
 - The model is fitted without mismatch, so its offset is the systematic one. The mismatch offset is given by the

@@ -120,15 +120,15 @@ The plan was reviewed before any circuit was designed, and read a second time la
    * - DR22
      - A restorer that senses M1's gate-source voltage reads through 1/gm1, about 200 ohm, so each mV of its offset adds 5 uA of sink current. Mismatch of M1 against its quarter-size replica alone gives 2.5 mV at one sigma, and at 3 sigma a pair's x moves about 60 mV, past M1's 50 mV margin at ss_cold, on a dark die. The levels rows run without mismatch and cannot see it.
      - blocks x_level on a dark die
-     - Each pair's restorer compares x with the replica's rx, and a dark restorer rests with its sinks off, so its own offset cannot pull a dark x down. The levels bench also runs 30 mismatch samples at tt and ss_cold. The restorer only adds sink current, so a pair whose x sits below rx keeps the mismatch of the sinks, R1 and the replica (restorer note).
-     - Row x_level at every corner, met. Rows x_level_a_mismatch and x_level_b_mismatch, 3 sigma of 30 samples at tt and ss_cold, unmet and listed in ``signoff/pending``.
+     - Each pair's restorer compares x with the replica's rx, and a dark restorer rests with its sinks off, so its own offset cannot pull a dark x down. The levels bench also runs 30 mismatch samples at tt and ss_cold. The restorer only adds sink current, so a pair whose x sits below rx keeps the mismatch of the sinks, R1 and the replica, of which the core's own R1 and sink degeneration give 0.52 % at one sigma. A replica at full scale and two restorers that hold a dark x at rx were tried and recorded (x level under mismatch).
+     - Row x_level at every corner, met. Rows x_level_a_mismatch and x_level_b_mismatch, 3 sigma of 30 samples at tt and ss_cold, unmet and out of reach after three recorded attempts, listed in ``signoff/pending``.
    * - DR23
      - During a 2 mA pulse boost falls near 0 V and x rises to vdd, so a restorer's sensed error is near 2 V for about 8 ns. An unclipped integrator settles where its average error is zero, which at 1 MHz is about 75 uA of wrong sink current.
      - blocks recovery and burst
-     - The error is clipped at the pair's tail current, and a dark restorer rests on its floor, where a pulse's push does not reach the sinks. The hold is not built, and with ambient light a 2 mA pulse still moves the output by 10 to 51 mV 30 ns after its peak (restorer note).
-     - Rows recovery, recovery_hard and burst at every corner, met. The hold is listed in ``signoff/pending``.
+     - The error is clipped at the pair's tail current, and a dark restorer rests on its floor, where a pulse's push does not reach the sinks. The hold is not built. With ambient light a 2 mA pulse moves the output by 12 to 56 mV 30 ns after its flat top (overload_ambient bench). Three attempts at a hold cut that to 8 to 20 mV where they ran, and each broke another row (DC restorer, section Hold).
+     - Rows recovery, recovery_hard and burst at every corner, met. ``make hold-attempts`` runs the overload_ambient bench on the three attempts. The hold is listed in ``signoff/pending``.
    * - DR24
      - A restorer slower than the low-pass adds a second high-pass whose tail, of opposite sign, stays over the comparator's 15 mV threshold for 50 to 90 us after a 50 uA ambient edge, and on a falling edge x drops 55 to 110 mV past M1's margin.
      - blocks ambient steps
-     - The restorer crosses over at 0.9 to 2.2 MHz with 50 uA of ambient, and its floor keeps ctl near the sinks' threshold in the dark, so an ambient edge is taken up within about 1 us.
-     - Row ambient_step at every corner, met but at ss_hot (5.49 mV against 5 mV), which is listed in ``signoff/pending``.
+     - The restorer crosses over at 0.9 to 2.2 MHz with 50 uA of ambient, and its floor keeps ctl near the sinks' threshold in the dark, so an ambient edge is taken up within about 1 us. The rx side of its pair is 7 % wider, which sets a lit x where the rise and the fall of an ambient step leave the least error at ss_hot.
+     - Row ambient_step at every corner, met, at most 4.53 mV at ss_hot (release run of 2026-12-21, 14:23).

@@ -57,10 +57,11 @@ spec:ambient_zt, was not caught: with the loop's sign reversed the ac_ambient be
 Release run
 -----------
 
-In ``signoff run signoff/tica.toml --release`` of 2026-12-21 (extracted core), the start-up fault gave a ratio of
-2.5e-8 at ss_cold and missed the row at three corners. The keeper fault on d8 gave a model error of 1.72 dB at tt,
-1.91 at ss_hot, 1.44 at ff_cold and 1.60 at ff_hot, and 0.73 dB at ss_cold, against 0.12 to 0.33 dB in the clean
-run.
+In ``signoff run signoff/tica.toml --release`` of 2026-12-21 started at 14:23 (extracted core, with the booster
+source of 120/0.35 and the restorer pair's rx side 7 % wider), the start-up fault gave a ratio of 2.5e-8 at ss_cold
+and missed the row at three corners. The keeper fault on d8 gave a model error of 0.71 to 1.94 dB (1.94 at ss_hot),
+outside its limit at four corners, against 0.13 to 0.37 dB in the clean run. The restorer fault gave a phase margin
+of 24.3 deg at ff_cold, with five loops under the limit, against at least 52.2 deg in the clean run.
 
 The release run of 2026-12-20, before the keeper moved, is kept below.
 

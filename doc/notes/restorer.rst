@@ -12,7 +12,7 @@ Circuit
 An nfet_01v8 pair compares x with rx. Its tail, 0.5 to 0.9 uA from an lvt pfet on rx, clips the error, so that a
 pulse or an overload can move the integrator at no more than the tail current. The pair drives a symmetrical load
 (an lvt pfet mirror on each side and an nfet mirror) into 0.65 pF on ctl, which is the gate of one nfet sink at
-each input of the pair. The rx side of the pair is 5 % wider, so the loop holds x 2 to 4 mV above rx.
+each input of the pair. The rx side of the pair is 7 % wider, so the loop holds x 3 to 4 mV above rx.
 
 A dark pair's x sits within about 1 mV of rx at every corner, below that target, so a dark restorer turns its sinks
 off. ctl then rests on a floor: a follower holds it where a copy of the sinks carries 11 to 20 nA, and the sinks
@@ -20,8 +20,9 @@ carry 17 to 66 nA (schematic, 2026-12-21). From there an ambient edge reaches th
 sinks are near weak inversion for the same reason.
 
 The loop is broken between ctl and the sinks' gate, which are separate ports joined in ``circuits/tica.sp``, and
-the stability bench probes it with 50 uA of ambient on every input. It crosses over at 0.9 to 2.2 MHz with 52 to
-61 deg of phase margin (last release run of 2026-12-21).
+the stability bench probes it with 50 uA of ambient on every input. It has 52.2 to 61.1 deg of phase margin (release
+run of 2026-12-21 started at 14:23), and it crossed over at 0.9 to 2.2 MHz in the release run before the rx side
+was widened from 5 to 7 %.
 
 Failures met on the way
 -----------------------
@@ -49,22 +50,81 @@ All figures below are on the schematic netlists, from ``signoff sim`` runs of 20
 - With 0.55 pF in place of 0.65 pF the ambient step met its row at every corner (4.2 mV at ss_hot, extracted core),
   but the threshold bench's ladder of pulses 20 ns apart pushed the dark restorer off its floor faster than it
   returns, and input 1 stood 0.11 mV off its rest level before the eighth pulse at ss_cold, against the bench's
-  0.1 mV. The integrator stays at 0.65 pF, where the ambient step misses by 0.49 mV at ss_hot.
+  0.1 mV. The integrator stays at 0.65 pF.
+- Three versions that trimmed both ways from a standing current of a few microamps in the dark answered the pulses of
+  the linearity and func benches (drift of 10 to 91 uV against the 10 uV of their checks) or, slowed down to avoid
+  that, missed the ambient step by up to 24 mV.
+- With the rx side 5 % wider the ambient step missed by 0.49 mV at ss_hot (5.49 mV on the extracted core). A lit x
+  stood 1.7 to 3.4 mV above a dark x, and the low-pass was still taking that step of sum up 10 us after the ramp,
+  while the rise of the ramp leaves an error of the other sign. A wider rx side moves the lit x up and shortens the
+  error of the rise: at 7 % the worst edge on the schematics fell to 3.5 mV at ss_hot and 3.9 mV at ff_hot, and at
+  9 % the fall took over with 5.0 mV at ss_hot (``signoff sim`` of the ambient step at the five corners, schematic,
+  2026-12-21). A narrower rx side (3 and 3.5 %) made the rise worse, 5.6 to 5.8 mV at ss_hot, and let the linearity
+  bench stop at ff_cold.
+
+Hold
+----
+
+The restorer is meant to hold while x stands far from rx, so that an overload or a pulse train does not pump it. That
+hold is not built. With 50 uA of ambient light on every input a 2 mA pulse moves the output by 12 to 56 mV 30 ns
+after the flat top and by up to 73 mV within the microsecond after it (overload_ambient bench). About 40 % of it
+builds up while the pulse lasts: the pair is switched fully to the x side, and ctl rises at the tail current. The
+rest comes after the pulse, because the rx side's diode has lost its current and the nfet mirror behind it takes
+about 100 ns to deliver its share again. A dark restorer rests on its floor, where neither reaches the sinks, so the
+dark rows recovery, recovery_hard and burst are met.
+
+Three attempts were made. Each is a patch in ``benches/variants/``, and ``make hold-attempts`` runs it against the
+design at the five corners on the schematics. The figures below are from that run of 2026-12-21 on the design of
+commit 9817771. overload_ambient's err_mv is the output's error 30 ns after the flat top and worst_mv the
+largest error from then to 1 us. The run exits with an error, because runs of attempts 1 and 3 stopped, as the
+table says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - err_mv
+     - worst_mv
+     - What else it did
+   * - design
+     - 11.9 to 55.8
+     - 28.6 to 72.7
+     -
+   * - 1, window pairs
+     - 7.6 to 19.8 where it ran
+     - 7.6 to 19.8
+     - no operating point at tt and ff_cold, a dead output at ff_hot, ambient step 9.4 mV at ss_hot
+   * - 2, pfet pair with its tail on x
+     - 8.9 to 15.3
+     - 9.6 to 15.3
+     - ambient step 5.2 to 11.6 mV at tt, ss_hot and ff_hot, linearity bench stops at ff_cold
+   * - 3, the same with cascoded drains
+     - 10.8 to 13.2
+     - 11.6 to 13.2
+     - ambient step met (3.6 mV), linearity bench stops at four corners, ambient bandwidth 138.2 MHz at ss_hot
+
+- Window pairs. Two more nfet pairs beside the error pair, each on 0.45 of the tail and built with a 7 to 1 width
+  ratio, so that they balance about 65 mV either side of rx. Their outputs are crossed, so far from rx the three
+  pairs cancel to a tenth of the tail, and both mirror diodes keep their current through an overload. The transfer
+  has a second stable point: at ff_cold and ff_hot the operating point has x 0.8 to 1.0 V below rx, and at tt the
+  benches find no settled operating point.
+- A pfet pair whose tail is a small pfet on x. The tail dies once x rises some 100 to 300 mV above rx, so an overload
+  stops the integrator within a nanosecond. The pair's drain on the integrator side is ctl itself, and its current
+  follows ctl's level by about 15 mV of offset over 0.3 V of ctl at tt, so a lit x stands 8 to 15 mV away from a
+  dark one and the ambient step misses.
+- The same with a pfet cascode under each drain of the pair, a tail of 3/1 and 1.0 pF. A lit x stands 1.0 to 4.9 mV from
+  a dark one. The ambient step is met, but the stronger tail answers the linearity
+  bench's pulses in the dark (its output still moving by 10.9 to 15.9 uV before a pulse against 10 uV), and the
+  tail's gate on x costs 12 MHz of ambient bandwidth at ss_hot.
+
+The pumping that remains in every attempt has the same causes: the nfet mirror that carries the x side's current
+to ctl restarts slowly after the tail has died, and the pair integrates while x crosses the window on each edge. A
+hold that acts within the nanosecond that x takes to rise would need a detector faster than the restorer's own
+currents allow, and a slower one lets the pair integrate at its tail current until it trips.
 
 Open
 ----
 
-- The restorer only adds sink current. A pair whose x sits below the replica's on a dark die keeps that mismatch,
-  0.6 % at one sigma from the sinks, R1 and the replica, so x_level under mismatch is 2.1 to 2.3 % at 3 sigma
-  against 1 % at tt (extracted core). Three versions that trimmed both ways from a standing current of a few
-  microamps in the dark were tried on the way: each responded to the pulses of the linearity and func benches
-  (drift of 10 to 91 uV against the 10 uV of their checks) or, slowed down to avoid that, missed the ambient step by
-  up to 24 mV.
-- The hold while x is far from the replica is not built. A comparator of a copy of M3 on x against an eighth of it
-  on rx, coupled through 70 fF to a switch on the tail, never tripped: its output stayed within 30 mV of vss during
-  a 2 mA pulse. With 50 uA of ambient on both inputs of a pair, a 2 mA pulse leaves the output 10 to 51 mV off its
-  baseline 30 ns after the peak, and 22 to 56 mV at 100 ns. Most of it builds up after the pulse, while the pair's
-  mirrors settle, so a hold would have to last about 100 ns past the overload. A dark restorer rests on its floor, so the dark rows recovery, recovery_hard and
-  burst are not moved.
-- The error is clipped at the tail current, which is the pair's full swing of about 2nVt (65 to 90 mV), not at
-  20 mV.
+- The hold is not built (section Hold), and the error is clipped at the tail current, which is the pair's full swing
+  of about 2nVt (65 to 90 mV), not at 20 mV.
+- The restorer only adds sink current, so x_level under mismatch is out of reach (x level under mismatch).

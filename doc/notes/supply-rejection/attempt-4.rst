@@ -3,7 +3,7 @@ Supply rejection, attempt 4
 
 Change
 ------
-The booster source xmp of each input is a pfet_01v8 of 120/0.35 in 36 fingers of 3.33 um, in place of 240/0.7 in 24 fingers of 10 um, at the same current. Its copies in the bias block have the same finger width: the booster diode copy is 10/0.35 in three fingers (still 1/12) and the replica's booster source 6.67/0.35 in two. In the drawn core the row of xd2 and xmp keeps its former height, so the routes of x to the centre strip stay where they were, and the mid route crosses xmp's diffusion below its gate pad, where the former route would have run into the pad and shorted mid to pboost. DRC and LVS of the redrawn core were not run. Its netlist from ``signoff extract signoff/core.toml core`` was compared device by device with the former one's terminals, and the two differ only in xmp's 36 fingers against 24.
+The booster source xmp of each input is a pfet_01v8 of 120/0.35 in 36 fingers of 3.33 um, in place of 240/0.7 in 24 fingers of 10 um, at the same current. Its copies in the bias block have the same finger width: the booster diode copy is 10/0.35 in three fingers (still 1/12) and the replica's booster source 6.67/0.35 in two. In the drawn core the row of xd2 and xmp keeps its former height, so the routes of x to the centre strip stay where they were, and the mid route crosses xmp's diffusion below its gate pad, where the former route would have run into the pad and shorted mid to pboost. The redrawn core passes DRC and LVS (``signoff run signoff/core.toml``, 2026-12-21, SIGNOFF PASS, 8,484 um2, core_bw 222.3 MHz at ss_hot). Before that run, its netlist from ``signoff extract signoff/core.toml core`` was compared device by device with the former one's terminals, and the two differ only in xmp's 36 fingers against 24.
 
 Why
 ---

@@ -37,45 +37,45 @@ The linear range is 10 to 60 uA of total photocurrent, on one input or shared by
 
 ## Results
 
-Worst value at each corner, from `signoff run signoff/tica.toml --release` (signoff 1.6c) of 2026-12-21, the last of that day, on the design with the dc restorers and the clamps for 20 mA. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
+Worst value at each corner, from `signoff run signoff/tica.toml --release` (signoff 1.6c) of 2026-12-21 started at 14:23, on the design with the dc restorers (their pair's rx side 7 % wider), the clamps for 20 mA and the booster source of 120/0.35. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 75.47 | 76.17 | 73.23 | 74.58 | 72.51 | met |
-| Bandwidth of each input at -3 dB (MHz) | at least 140 | 180.4 | 148.6 | 185.4 | 215.0 | 169.2 | met |
-| Differential output offset, 3 sigma of 30 samples (mV) | within 15 | -10.03 | | | | | met |
-| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.324 | 0.311 | 0.299 | 0.323 | 0.344 | met |
-| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.78 | 3.45 | 1.54 | 2.30 | 1.13 | met |
-| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 2.93 | 1.99 | 2.99 | 3.95 | 2.31 | met |
-| Power (mW) | at most 15 | 8.64 | | | | | met |
+| Bandwidth of each input at -3 dB (MHz) | at least 140 | 178.6 | 146.6 | 185.6 | 213.3 | 167.2 | met |
+| Differential output offset, 3 sigma of 30 samples (mV) | within 15 | -11.39 | | | | | met |
+| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.323 | 0.310 | 0.307 | 0.322 | 0.341 | met |
+| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.78 | 3.46 | 1.56 | 2.30 | 1.13 | met |
+| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 2.93 | 2.00 | 2.98 | 3.95 | 2.31 | met |
+| Power (mW) | at most 15 | 8.51 | | | | | met |
 | Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 100.3 | 100.5 | 99.7 | 100.1 | 100.2 | met |
-| Phase margin of every loop (deg) | at least 45 | 56.2 | 60.7 | 58.1 | 52.1 | 61.0 | met |
+| Phase margin of every loop (deg) | at least 45 | 56.2 | 60.8 | 58.1 | 52.2 | 61.1 | met |
 | Reference current after a supply ramp over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| Model pulse peak against the transistors (dB) | at most 1 | 0.124 | 0.296 | 0.140 | 0.134 | 0.376 | met |
-| Noise, stretch (uA) | at most 0.25 | 0.324 | 0.311 | 0.299 | 0.323 | 0.344 | missed, stretch |
-| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.225 | | | | | met, stretch |
+| Model pulse peak against the transistors (dB) | at most 1 | 0.126 | 0.299 | 0.135 | 0.135 | 0.373 | met |
+| Noise, stretch (uA) | at most 0.25 | 0.323 | 0.310 | 0.307 | 0.322 | 0.341 | missed, stretch |
+| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.148 | | | | | met, stretch |
 | Peak return ratio of the reference loop (dB), project row | at most -3 | -4.53 | -4.59 | -4.37 | -4.59 | -4.01 | met |
-| Rest current of each clamp (uA), project row | at most 5 | 0.0001 | 0.016 | 0.0000 | 0.0000 | 0.127 | met |
-| Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0000 | 0.003 | 0.0000 | 0.0000 | 0.021 | met |
-| Rest level of sum against 32/49 of vdd (%), project row | within 2 | +0.68 | -0.09 | -0.91 | +1.46 | +1.41 | met |
-| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 65.3 | 58.0 | 75.8 | 67.0 | 47.4 | met |
-| Drop of x below vdd against the replica's (%), project row | within 1 | +0.012 | -0.089 | -0.060 | +0.103 | +0.048 | met |
-| The same under mismatch, each pair, 3 sigma of 30 samples (%), project row | within 1 | 2.28 | | 2.08 | | | missed |
-| Clamp threshold (uA), project row | at least 250 | 927 | 681 | 1240 | 1124 | 565 | met |
-| Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | +4.0 | +5.4 | +12.5 | +2.3 | +1.3 | missed, out of reach |
-| Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.153 | 1.184 | 1.258 | 1.134 | 1.223 | met |
-| Peak of input 1 during a 20 mA pulse on it (V), project row | at most 1.98 | 1.721 | 1.664 | 1.818 | 1.719 | 1.490 | met |
-| That peak over vdd (V), project row | at most 0.3 | -0.079 | +0.044 | +0.198 | -0.261 | -0.130 | met |
-| Output error 30 ns after a 20 mA pulse (mV), project row | at most 5 | 3.08 | 2.11 | 3.18 | 4.14 | 2.45 | met |
-| Transimpedance with 50 uA of ambient on every input (dBOhm), project row | at least 70 | 75.88 | 76.38 | 74.00 | 75.37 | 72.80 | met |
-| Bandwidth with 50 uA of ambient on every input (MHz), project row | at least 140 | 166.8 | 144.4 | 158.3 | 181.2 | 167.0 | met |
-| Combining with 50 uA of ambient on every input (%), project row | 95 to 105 | 100.3 | 100.5 | 99.7 | 100.1 | 100.2 | met |
-| Output 10 us after each ramp of a 50 uA ambient step on input 1 (mV), project row | at most 5 | 1.41 | 5.49 | 0.57 | 1.79 | 3.70 | missed |
-| Output 1 us after 20 pulses of 2 mA at 1 MHz on input 1 (mV), project row | at most 15 | 11.98 | 10.68 | 8.72 | 12.42 | 7.90 | met |
+| Rest current of each clamp (uA), project row | at most 5 | 0.0001 | 0.0149 | 0.0000 | 0.0000 | 0.1214 | met |
+| Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0000 | 0.0028 | 0.0000 | 0.0000 | 0.0208 | met |
+| Rest level of sum against 32/49 of vdd (%), project row | within 2 | +0.67 | -0.11 | -0.92 | +1.45 | +1.39 | met |
+| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 65.3 | 58.0 | 75.7 | 67.1 | 47.4 | met |
+| Drop of x below vdd against the replica's (%), project row | within 1 | +0.008 | -0.096 | -0.063 | +0.100 | +0.036 | met |
+| The same under mismatch, each pair, 3 sigma of 30 samples (%), project row | within 1 | 1.75 | | 1.61 | | | missed, out of reach |
+| Clamp threshold (uA), project row | at least 250 | 929 | 684 | 1244 | 1126 | 567 | met |
+| Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | -3.4 | -1.2 | +10.6 | -5.7 | -1.9 | missed, out of reach |
+| Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.167 | 1.203 | 1.271 | 1.145 | 1.240 | met |
+| Peak of input 1 during a 20 mA pulse on it (V), project row | at most 1.98 | 1.720 | 1.663 | 1.817 | 1.720 | 1.491 | met |
+| That peak over vdd (V), project row | at most 0.3 | -0.080 | +0.043 | +0.197 | -0.260 | -0.129 | met |
+| Output error 30 ns after a 20 mA pulse (mV), project row | at most 5 | 3.08 | 2.11 | 3.16 | 4.13 | 2.46 | met |
+| Transimpedance with 50 uA of ambient on every input (dBOhm), project row | at least 70 | 75.88 | 76.39 | 74.00 | 75.37 | 72.83 | met |
+| Bandwidth with 50 uA of ambient on every input (MHz), project row | at least 140 | 165.5 | 143.0 | 158.9 | 180.1 | 165.9 | met |
+| Combining with 50 uA of ambient on every input (%), project row | 95 to 105 | 100.3 | 100.5 | 99.8 | 100.1 | 100.3 | met |
+| Output 10 us after each ramp of a 50 uA ambient step on input 1 (mV), project row | at most 5 | 2.21 | 4.53 | 1.32 | 2.77 | 3.28 | met |
+| Output 1 us after 20 pulses of 2 mA at 1 MHz on input 1 (mV), project row | at most 15 | 11.93 | 10.18 | 8.96 | 12.48 | 7.83 | met |
 
-The combining row at tt alone (function_tt) gives 100.3 %. The core alone with the clamps and restorers around it (`signoff run signoff/core.toml`, the last of the same day) gives at least 229 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
+The combining row at tt alone (function_tt) gives 100.3 %. The core alone with the clamps and restorers around it (`signoff run signoff/core.toml` of the same day, after the booster source was redrawn) passes DRC and LVS, takes 8,484 um2 and gives at least 222.3 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
-The tica release run ended SIGNOFF FAIL, because the release bars admit no open row but those recorded as out of reach, while `signoff run` without `--release`, as CI runs it, ends SIGNOFF OPEN on the same rows. All three planted circuit faults were caught (`doc/faults.rst`). The open items are listed in `signoff/pending`: the supply rejection row, recorded as out of reach after three attempts (`doc/notes/supply-rejection.rst`), the ambient step at ss_hot, 0.49 mV over its limit, x of each pair under mismatch, which the restorer trims in one direction only, and the restorer's hold, which is not built (`doc/notes/restorer.rst`). The noise stretch row gates nothing. The verdict of the core run is SIGNOFF PASS. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`, whose last run (2026-12-21) is on the design with the restorers and has two stopped runs and misses that are listed there.
+The tica release run ended SIGNOFF OPEN: every row that failed is recorded as out of reach and listed in `signoff/pending`. These are the supply rejection row, after four attempts (`doc/notes/supply-rejection.rst`), and x of each pair under mismatch, after three (`doc/notes/x-level-mismatch.rst`). All three planted circuit faults were caught (`doc/faults.rst`). The pending list also holds the restorer's hold, which is not built (`doc/notes/restorer.rst`, three attempts), and the noise stretch row, which gates nothing. The verdict of the core run is SIGNOFF PASS. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
 
 ## Tools
 
@@ -116,6 +116,7 @@ Every target sets itself up on a fresh clone. The first target that runs Python 
 | func_ambient | the figures of func with 50 uA of ambient light on every input and the input 1 pulse 2 us after the first |
 | ambient_step | err_mv twice, 10 us after each 2 us ramp of a 50 uA step of ambient light on input 1 (err_rise_mv, err_fall_mv), out_excursion_mv and sum_excursion_mv |
 | burst | err_mv 1 us after the last of 20 pulses of 2 mA at 1 MHz on input 1, the shifts of ref and sum at that time, balun_gain from sum less ref at 1 MHz, and ref_part_mv, the output shift that the ref shift alone gives |
+| overload_ambient | err_mv 30 ns after the flat top of a 2 mA pulse on input 1 with 50 uA of ambient light on every input, err_100ns_mv, err_300ns_mv and worst_mv, the largest error from 30 ns to 1 us; no row reads it, and `make hold-attempts` runs it |
 | model | err_db, the command bench `model/fit.py`: it fits the channel model from runs of the blocks at the corner (`model/decks/`), writes `params.json` and holds the model's pulse peaks to the transistors' (`doc/model.rst`) |
 
 The ac, psrr, noise, linearity, overload, ac_ambient and ambient_step benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder). The burst bench writes its output waveform too (`burst.txt`).
@@ -146,8 +147,9 @@ The following targets are not part of `make test`.
 | `make stability-weak-load` | pm_deg of the four booster loops at tt, ss_hot and ff_cold with the booster load diodes at half width, against the clean project |
 | `make noise-attempts` | the three attempts on the noise stretch (`doc/notes/noise-stretch.rst`), each against the clean project: in_ua, zt_db and bw_mhz at every corner, p_mw at tt and the noise contributions by block at tt and ff_hot |
 | `make psrr-paths` | psrr_db, its frequency and the first input's ripple at every corner with the ripple on one group of supply branches at a time, each with the cells as drawn and at 0.02 pF, against the clean project (Supply rejection, section Paths) |
+| `make hold-attempts` | the three attempts at the restorer's hold (`doc/notes/restorer.rst`, section Hold), each against the clean project at every corner: overload_ambient, ambient_step, linearity, threshold and ac_ambient |
 
-The last four apply patches from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout, except the run of `make psrr-paths` with `--extracted`, whose patch leaves the core alone and which copies the drawn core in.
+The last five apply patches from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout, except the run of `make psrr-paths` with `--extracted`, whose patch leaves the core alone and which copies the drawn core in.
 
 `tools/netlist_check.py`, run by pytest, holds every block in `circuits/` to kit devices only: no ideal source, controlled source, switch or resistor, every MOS with its junction areas, and every plain capacitor marked as a wire-load estimate. The same tests check that the corners reach both ends of the supply and temperature ranges, because kind models in signoff does not check either.
 
