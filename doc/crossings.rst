@@ -611,3 +611,34 @@ most, the recovery error 4.06 mV at most and after 20 mA 4.26 mV, every loop kee
 stays between 99.6 and 100.6 % dark and with ambient light, x within -0.37 and +0.21 % of the replica's, the clamps
 take 0.23 uA at rest at most, the burst leaves 14.1 mV at most, and a 20 mA pulse takes the input to 1.961 V at
 most (ss, 1.98 V, -40 C) and 0.22 V above vdd at most. With 50 uA of ambient light zt stays at 72.42 dBOhm or more.
+
+Run of 2026-12-21, with the booster source of 120/0.35
+------------------------------------------------------
+
+``make crossings`` was run again on 2026-12-21 (started at 14:48, 360 runs) on the design of the release run of
+14:23, with the booster source of 120/0.35 in 36 fingers and the restorer pair's rx side 7 % wider. No run stopped,
+38 runs missed a row, and the table is in ``build/crossings/table.md`` of that run, which is not kept. The linearity
+runs at ss, 1.98 V, -40 C that stopped in the run before now finish.
+
+Misses
+~~~~~~
+
+- psrr misses at all 24 crossings, with -7.6 to +10.6 dB. Its row is recorded as out of reach.
+- Linearity misses at five cold crossings with high resistors: 5.75 % (ss, 1.62 V), 5.89 % (ss, 1.98 V), 5.46 % (ff,
+  1.62 V), 5.77 % (ff, 1.98 V) and 6.45 % (sf, 1.62 V), as in the runs before. Not mended.
+- The replica's sink cascode stands 13.6 mV (sf, 1.62 V, -40 C) and -5.4 mV (sf, 1.62 V, 105 C) over its
+  saturation voltage with low resistors, against 25 mV, as in the runs before. Not mended.
+- The bandwidth is 138.9 MHz at ff, 1.62 V, 105 C with high resistors, against 140 MHz. It was 141.2 MHz at worst in
+  the run before, and the booster source of 120/0.35 took about 2 MHz from the bandwidth at the hot corners (146.6
+  against 148.6 MHz at ss_hot in the release runs). Not mended.
+- With 50 uA of ambient the bandwidth is 139.1 and 137.6 MHz at ss, -40 C with high resistors (1.62 and 1.98 V),
+  139.6 MHz at sf, 1.62 V, -40 C with high resistors and 137.8 MHz at ff, 1.62 V, 105 C with high resistors, against
+  140 MHz.
+- The ambient step leaves 6.81 mV at ff, 1.62 V, 105 C and 6.26 mV at fs, 1.62 V, 105 C, both with high resistors,
+  against 5 mV. The locked ss_hot, which is ss at 1.62 V and 105 C with high resistors, gives 4.53 mV.
+
+Over all 24 crossings, zt stays at 72.17 dBOhm or more, the noise reaches 0.387 uA at most, the recovery error
+4.01 mV at most and after 20 mA 4.19 mV, every loop keeps 52.2 degrees or more, combining stays between 99.6 and
+100.6 % dark and with ambient light, x within -0.39 and +0.20 % of the replica's, sum within -0.92 and +1.99 % of
+its target, the clamps take 0.23 uA at rest at most, the burst leaves 14.1 mV at most, and a 20 mA pulse takes the
+input to 1.96 V at most and 0.22 V above vdd at most. With 50 uA of ambient light zt stays at 72.46 dBOhm or more.

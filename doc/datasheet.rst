@@ -594,6 +594,8 @@ Known limits
   the core's own R1 and sink degeneration give 0.52 % at one sigma (``doc/notes/x-level-mismatch.rst``).
 - The restorer has no hold. With ambient light a 2 mA pulse leaves the output 12 to 56 mV off 30 ns after its flat
   top (``doc/notes/restorer.rst``, section Hold).
+- At ff, 1.62 V, 105 C with high resistors, a crossing outside the locked corners, the bandwidth is 138.9 MHz
+  against 140 MHz, and the crossings with high resistors at -40 C miss the linearity row (``doc/crossings.rst``).
 - A 20 mA pulse takes the input to 1.961 V at ss, 1.98 V, -40 C with low resistors, outside the locked corners,
   against the 1.98 V that the gate of M2 takes (``doc/notes/clamp-hard-overload.rst``).
 - The model is fitted without mismatch, so its offset is the systematic one. The mismatch offset is given by the

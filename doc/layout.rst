@@ -56,7 +56,7 @@ The summing nodes xa and xb are labelled on metal 3 and are ports of the core, t
 Sign-off
 --------
 
-``signoff run signoff/core.toml`` of 2026-12-21, the last of that day, after xa and xb became ports, ended SIGNOFF PASS with the figures below. The core's own row runs the core with the photodiodes, the clamps, the bias block and the second combiner around it.
+``signoff run signoff/core.toml`` of 2026-12-21, run after the booster source was redrawn at 120/0.35 in 36 fingers, ended SIGNOFF PASS with the figures below. The core's own row runs the core with the photodiodes, the clamps, the bias block and the second combiner around it.
 
 .. list-table::
    :header-rows: 1
@@ -66,13 +66,13 @@ Sign-off
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - LVS
-     - 64 devices and 22 ports match
+     - 54 devices and 22 ports match
    * - Area
      - 8484 um2, 105.0 by 80.8 um
    * - Extracted wiring
-     - 1808 fF in all
+     - 1749 fF in all
    * - Bandwidth from each input to its pair's output current (row core_bw, at least 220 MHz)
-     - 229 MHz at ss_hot, 308 MHz at most, with the clamps of 1000/0.18 and the restorers around the core
+     - 222.3 MHz at ss_hot, 302.9 MHz at most, with the clamps of 1000/0.18 and the restorers around the core
    * - Layout fault: one M3a gate finger contacted to xb
      - caught by LVS, three pfet_01v8_lvt in the layout against two in the schematic
 

@@ -7,7 +7,9 @@ rows are out of reach after the three attempts recorded in ``doc/notes/x-level-m
 design gives 1.75 % for pair a and 1.66 % for pair b, both at tt (``signoff run signoff/tica.toml --release`` of
 2026-12-21 started at 14:23). On the schematic netlists it gives 2.40 and 2.56 %, both at ss_cold (``signoff sim
 signoff/tica.toml levels --corner tt,ss_cold --schematic --samples 30``, 2026-12-21), and the attempts below are
-held to those.
+held to those. The extracted netlist holds the same resistor units as the schematic but lists the core's devices
+in another order, so its samples draw other numbers, and with 30 samples sigma itself is uncertain by about 13 % at
+one sigma. No run was made to tell that from a real difference.
 
 How x and rx are set
 --------------------

@@ -36,7 +36,8 @@ the patch, 2026-12-21, on the design of commit 9817771. The rows' figure, the me
 The linearity, recovery, clamp_share, clamp_threshold and ambient_step rows stayed met on the same copy
 (``signoff sim signoff/tica.toml linearity threshold overload ambient_step --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
 --schematic``): 3.33 %, 3.85 mV, 0.022 %, 559.9 uA and 3.45 mV at their worst corners. The change costs 0.51 mW at tt
-and about 1,900 um2 of devices, a tenth of the bias block's area.
+(power bench on the design before the booster source of 120/0.35, 2026-12-21) and about 1,900 um2 of devices,
+estimated from the pitches of the drawn core, a tenth of the bias block's area budget.
 
 Why it falls short
 ------------------

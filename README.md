@@ -75,7 +75,7 @@ Worst value at each corner, from `signoff run signoff/tica.toml --release` (sign
 
 The combining row at tt alone (function_tt) gives 100.3 %. The core alone with the clamps and restorers around it (`signoff run signoff/core.toml` of the same day, after the booster source was redrawn) passes DRC and LVS, takes 8,484 um2 and gives at least 222.3 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
-The tica release run ended SIGNOFF OPEN: every row that failed is recorded as out of reach and listed in `signoff/pending`. These are the supply rejection row, after four attempts (`doc/notes/supply-rejection.rst`), and x of each pair under mismatch, after three (`doc/notes/x-level-mismatch.rst`). All three planted circuit faults were caught (`doc/faults.rst`). The pending list also holds the restorer's hold, which is not built (`doc/notes/restorer.rst`, three attempts), and the noise stretch row, which gates nothing. The verdict of the core run is SIGNOFF PASS. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`.
+The tica release run ended SIGNOFF OPEN: every row that failed is recorded as out of reach and listed in `signoff/pending`. These are the supply rejection row, after four attempts (`doc/notes/supply-rejection.rst`), and x of each pair under mismatch, after three (`doc/notes/x-level-mismatch.rst`). All three planted circuit faults were caught (`doc/faults.rst`). The pending list also holds the restorer's hold, which is not built (`doc/notes/restorer.rst`, three attempts), and the noise stretch row, which gates nothing. The verdict of the core run is SIGNOFF PASS. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`. Its last run (2026-12-21, 14:48) is on the design of this release run: no run stopped, and 38 runs missed a row, among them the bandwidth at ff, 1.62 V, 105 C with high resistors (138.9 MHz), which are listed there.
 
 ## Tools
 
