@@ -1,7 +1,12 @@
-combiner overload recovery: 2 mA pulse on input 1
+* combiner overload recovery: 2 mA pulse on input 1
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp
+
+* dark inputs and a window to 150 ns
+* overload_ambient.sp includes this deck and sets its own values after it, since the last .param wins
+.param ambient=0 stop=150n
+.csparam stop_ns={stop/1n}
 
 vdd vdd 0 {vdd}
 vcat cat 0 3
@@ -15,6 +20,12 @@ xpd4 in4 j4 cat photodiode
 * flat top centred on 22.9 ns
 ipd1 cat j1 PULSE(0 2m 20n 2n 2n 1.8n 1u)
 
+* ambient light
+iamb1 cat j1 dc {ambient}
+iamb2 cat j2 dc {ambient}
+iamb3 cat j3 dc {ambient}
+iamb4 cat j4 dc {ambient}
+
 xdut in1 in2 in3 in4 outp outn vdd 0 tica
 xload outp outn vdd 0 comparator_load
 
@@ -25,7 +36,8 @@ save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(xdut.nsink) v(in1)
 save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id]
 
 * the edges take 2 ns, and the recovery after them is slow, so a 50 ps step is enough
-tran 50p 150n 0 50p
+set stop = "{$&stop_ns}n"
+tran 50p $stop 0 50p
 
 * operating point
 * a failed op falls back to a short transient that leaves the 8 us low-pass unsettled
@@ -63,6 +75,19 @@ let err_20ns_mv = 1000 * abs(at20 - base)
 let err_mv = 1000 * abs(at30 - base)
 let err_40ns_mv = 1000 * abs(at40 - base)
 let err_60ns_mv = 1000 * abs(at60 - base)
+
+* a restorer that pumps during the overload moves the output for hundreds of nanoseconds after it, so a run to
+* 1 us also reads the error up to the source's second pulse at 1.02 us
+if stop_ns > 1000
+  meas tran at100 find diff at=122.9n
+  meas tran at300 find diff at=322.9n
+  let err_100ns_mv = 1000 * abs(at100 - base)
+  let err_300ns_mv = 1000 * abs(at300 - base)
+  let shift = abs(diff - base)
+  meas tran late_worst max shift from=52.9n to=1u
+  let worst_mv = 1000 * late_worst
+  print err_100ns_mv err_300ns_mv worst_mv
+end
 
 * largest excursions of the inner nets
 let nsink_shift = abs(v(xdut.nsink) - nsink_base)

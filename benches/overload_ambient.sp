@@ -1,103 +1,6 @@
 combiner overload recovery under ambient light: 2 mA pulse on input 1, 50 uA dc on every input
-.include ../circuits/tica.sp
-.include photodiode.sp
-.include comparator_load.sp
+.include overload.sp
 
-vdd vdd 0 {vdd}
-vcat cat 0 3
-
-* photodiodes
-xpd1 in1 j1 cat photodiode
-xpd2 in2 j2 cat photodiode
-xpd3 in3 j3 cat photodiode
-xpd4 in4 j4 cat photodiode
-
-* flat top centred on 22.9 ns
-ipd1 cat j1 PULSE(0 2m 20n 2n 2n 1.8n 1u)
-
-* ambient light
-iamb1 cat j1 dc 50u
-iamb2 cat j2 dc 50u
-iamb3 cat j3 dc 50u
-iamb4 cat j4 dc 50u
-
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
-xload outp outn vdd 0 comparator_load
-
-.option reltol=1e-4
-
-.control
-save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(xdut.nsink) v(in1)
-save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id]
-
-* the edges take 2 ns, and the recovery after them is slow, so a 50 ps step is enough
-tran 50p 1.01u 0 50p
-
-* operating point
-* a failed op falls back to a short transient that leaves the 8 us low-pass unsettled
-meas tran op_sum find v(xdut.sum) at=0
-meas tran op_ref find v(xdut.ref) at=0
-if abs(op_ref - op_sum) > 1m
-  echo "error: no dc operating point, ref is off sum by more than 1 mV"
-  quit 1
-end
-
-* levels before the pulse
-let diff = v(outp) - v(outn)
-meas tran base avg diff from=18n to=20n
-meas tran nsink_base avg v(xdut.nsink) from=18n to=20n
-meas tran sum_base avg v(xdut.sum) from=18n to=20n
-meas tran in_base avg v(in1) from=18n to=20n
-
-* response to the pulse
-* the output must rise by 1 mV or more, to keep a dead output from passing the recovery test
-meas tran top max diff from=20n to=150n
-meas tran bottom min diff from=20n to=150n
-let rise = top - base
-if rise <= base - bottom or rise < 1m
-  echo "error: the overload pulse does not make the output rise by 1 mV or more"
-  quit 1
-end
-let peak_mv = 1000 * rise
-
-* output error after the flat top
-meas tran at20 find diff at=42.9n
-meas tran at30 find diff at=52.9n
-meas tran at40 find diff at=62.9n
-meas tran at60 find diff at=82.9n
-let err_20ns_mv = 1000 * abs(at20 - base)
-let err_mv = 1000 * abs(at30 - base)
-let err_40ns_mv = 1000 * abs(at40 - base)
-let err_60ns_mv = 1000 * abs(at60 - base)
-
-* a restorer that pumps during the overload moves the output for hundreds of nanoseconds after it, up to the
-* second pulse of the source at 1.02 us
-meas tran at100 find diff at=122.9n
-meas tran at300 find diff at=322.9n
-let err_100ns_mv = 1000 * abs(at100 - base)
-let err_300ns_mv = 1000 * abs(at300 - base)
-let shift = abs(diff - base)
-meas tran late_worst max shift from=52.9n to=1u
-let worst_mv = 1000 * late_worst
-
-* largest excursions of the inner nets
-let nsink_shift = abs(v(xdut.nsink) - nsink_base)
-let sum_shift = abs(v(xdut.sum) - sum_base)
-meas tran nsink_worst max nsink_shift from=0 to=150n
-meas tran sum_worst max sum_shift from=0 to=150n
-let nsink_excursion_mv = 1000 * nsink_worst
-let sum_excursion_mv = 1000 * sum_worst
-
-* the input's rise and the clamp that stops it
-let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
-meas tran in_top max v(in1) from=20n to=150n
-meas tran clamp_top max clamp_current from=20n to=150n
-let in_rise_mv = 1000 * (in_top - in_base)
-let clamp_peak_ma = 1000 * clamp_top
-
-print err_mv err_20ns_mv err_40ns_mv err_60ns_mv err_100ns_mv err_300ns_mv worst_mv peak_mv nsink_excursion_mv sum_excursion_mv in_rise_mv clamp_peak_ma
-
-* differential output
-wrdata overload_ambient.txt diff
-.endc
+* the same deck with light on every input, run to just before the source's second pulse
+.param ambient=50u stop=1010n
 .end

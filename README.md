@@ -121,7 +121,7 @@ Every target sets itself up on a fresh clone. The first target that runs Python 
 
 The ac, psrr, noise, linearity, overload, ac_ambient and ambient_step benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder). The burst bench writes its output waveform too (`burst.txt`).
 
-ac_ambient.sp and func_ambient.sp include ac.sp and func.sp and set their own `.param` values after them, since the last `.param` wins. The ac and func benches themselves run dark, and func keeps its pulses 25 ns apart at a 50 ps step. func_ambient moves the input 1 pulse to 2 us after the first, because a dc restorer leaves an undershoot for up to about 1 us, and lets the step grow to 500 ps.
+ac_ambient.sp and func_ambient.sp include ac.sp and func.sp and set their own `.param` values after them, since the last `.param` wins. The ac and func benches themselves run dark, and func keeps its pulses 25 ns apart at a 50 ps step. func_ambient moves the input 1 pulse to 2 us after the first, because a dc restorer leaves an undershoot for up to about 1 us, and lets the step grow to 500 ps. overload_ambient.sp includes overload.sp in the same way, with 50 uA on every input and the transient run to 1.01 us, which adds err_100ns_mv, err_300ns_mv and worst_mv to its figures.
 
 Once the core is drawn, every bench above simulates its extracted netlist, in which the devices are renumbered. The benches therefore probe only the core's ports, among them xa and xb, the summing nodes of the two pairs. The probes of devices inside the core are kept in the benches below, which are listed in `signoff/tica.toml` but feed no row. `signoff run` skips such benches, and `make probes CORNER=tt` runs them on the core's schematic.
 
