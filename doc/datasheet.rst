@@ -593,7 +593,7 @@ Known limits
 - x of each pair under mismatch is 1.75 % at 3 sigma against 1 %, because the restorer only adds sink current and
   the core's own R1 and sink degeneration give 0.52 % at one sigma (``doc/notes/x-level-mismatch.rst``).
 - The restorer has no hold. With ambient light a 2 mA pulse leaves the output 12 to 56 mV off 30 ns after its flat
-  top (``doc/notes/restorer.rst``, section Hold).
+  top (``make hold-attempts`` of 2026-12-21 on the schematics, ``doc/notes/restorer.rst``, section Hold).
 - At ff, 1.62 V, 105 C with high resistors, a crossing outside the locked corners, the bandwidth is 138.9 MHz
   against 140 MHz, and the crossings with high resistors at -40 C miss the linearity row (``doc/crossings.rst``).
 - A 20 mA pulse takes the input to 1.961 V at ss, 1.98 V, -40 C with low resistors, outside the locked corners,

@@ -125,7 +125,7 @@ The plan was reviewed before any circuit was designed, and read a second time la
    * - DR23
      - During a 2 mA pulse boost falls near 0 V and x rises to vdd, so a restorer's sensed error is near 2 V for about 8 ns. An unclipped integrator settles where its average error is zero, which at 1 MHz is about 75 uA of wrong sink current.
      - blocks recovery and burst
-     - The error is clipped at the pair's tail current, and a dark restorer rests on its floor, where a pulse's push does not reach the sinks. The hold is not built. With ambient light a 2 mA pulse moves the output by 12 to 56 mV 30 ns after its flat top (overload_ambient bench). Three attempts at a hold cut that to 8 to 20 mV where they ran, and each broke another row (DC restorer, section Hold).
+     - The error is clipped at the pair's tail current, and a dark restorer rests on its floor, where a pulse's push does not reach the sinks. The hold is not built. With ambient light a 2 mA pulse moves the output by 12 to 56 mV 30 ns after its flat top (overload_ambient bench, ``make hold-attempts`` of 2026-12-21, schematic). Three attempts at a hold cut that to 8 to 20 mV where they ran, and each broke another row (DC restorer, section Hold).
      - Rows recovery, recovery_hard and burst at every corner, met. ``make hold-attempts`` runs the overload_ambient bench on the three attempts. The hold is listed in ``signoff/pending``.
    * - DR24
      - A restorer slower than the low-pass adds a second high-pass whose tail, of opposite sign, stays over the comparator's 15 mV threshold for 50 to 90 us after a 50 uA ambient edge, and on a falling edge x drops 55 to 110 mV past M1's margin.
