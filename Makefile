@@ -9,7 +9,9 @@ BENCHES := op levels ac psrr noise offset linearity overload overload_hard power
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-GDS := build/gds/core.gds
+# the drawn leaves, each written by its own script layout/LEAF.py
+LEAVES := core
+GDS := $(LEAVES:%=build/gds/%.gds)
 
 .PHONY: test pytest signoff tt venv $(BENCHES)
 
@@ -86,14 +88,14 @@ hold-attempts: venv
 		done; \
 	done; exit $$status
 
-# the drawn core: layout/core.py writes build/gds/core.gds; core-png draws doc/core.png from it (layout/png.py)
+# the drawn leaves; core-png draws doc/core.png from the core (layout/png.py)
 KLAYOUT ?= klayout
 .PHONY: gds core-png
 gds: venv
-	$(PYTHON) layout/core.py $(GDS)
+	@for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py build/gds/$$leaf.gds || exit 1; done
 
-$(GDS): layout/core.py | $(VENV)/bin/python
-	$(PYTHON) layout/core.py $(GDS)
+build/gds/%.gds: layout/%.py layout/devices.py | $(VENV)/bin/python
+	$(PYTHON) layout/$*.py $@
 
 core-png: $(GDS)
 	$(KLAYOUT) -zz -rd gds=build/gds/core.gds -rd png=doc/core.png -rd width=900 -r layout/png.py

@@ -1,7 +1,7 @@
 Layout of the core
 ==================
 
-The core holds the four RGC buffers and the two first combiners of ``circuits/core.sp``. ``layout/core.py`` draws it with klayout.db, and ``make gds`` writes ``build/gds/core.gds``. Its device sizes are constants at the top of the script and equal those of ``rgc.sp`` and ``comb1.sp``, and every position follows from them.
+The core holds the four RGC buffers and the two first combiners of ``circuits/core.sp``. ``layout/core.py`` places and routes it with klayout.db, using the drawing functions of ``layout/devices.py`` (MOS with fingers, res_high_po units, MIM and MOS capacitors, taps, rings, vias and wires), and ``make gds`` writes ``build/gds/core.gds``. Its device sizes are constants at the top of the script and equal those of ``rgc.sp`` and ``comb1.sp``, and every position follows from them.
 
 .. image:: core.png
 

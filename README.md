@@ -18,7 +18,7 @@ A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the pho
 
 `doc/datasheet.rst` is the datasheet: ports, operating conditions, every characteristic with its source and run, the clamp threshold, the bandwidth gained by combining, the channel model, the walk error and the main curves.
 
-The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The restorers, the clamps, the second combiner, the low-pass, the balun and the bias block stay schematic. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
+The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py`, with the drawing functions of `layout/devices.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The restorers, the clamps, the second combiner, the low-pass, the balun and the bias block stay schematic. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
 
 ![The drawn core](doc/core.png)
 
@@ -91,7 +91,7 @@ make gds     # draws the core into build/gds/core.gds
 make test    # the test command: pytest, then signoff run on every configuration in signoff/
 ```
 
-Every target sets itself up on a fresh clone. The first target that runs Python makes `build/venv` from `requirements.txt`, and the bench targets draw the core first when `build/gds/core.gds` is missing or older than `layout/core.py`.
+Every target sets itself up on a fresh clone. The first target that runs Python makes `build/venv` from `requirements.txt`, and the bench targets draw each leaf first when its GDS is missing or older than its script or `layout/devices.py`.
 
 `make BENCH CORNER=ss_hot` runs one bench at one corner. `signoff sim` exits non-zero when a bench misses a row that it feeds, so `make tt` stops at the first such bench (at tt today psrr and levels, whose misses are listed in `signoff/pending`), and `make -k tt` runs every bench regardless. The benches are plain ngspice decks in `benches/`. Each drives the inputs through `benches/photodiode.sp` (2 pF behind 50 ohm) and loads the outputs with `benches/comparator_load.sp`.
 
