@@ -20,7 +20,7 @@ xpd2 in2 j2 cat photodiode
 xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 0 tica
 xload outp outn vdd 0 comparator_load
 
 .control

@@ -15,7 +15,7 @@ xpd4 in4 j4 cat photodiode
 * 50 uA on input 1 from the dark operating point, ramped over 2 us at 1 us and at 23 us
 ipd1 cat j1 PWL(0 0 1u 0 3u 50u 23u 50u 25u 0)
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 0 tica
 xload outp outn vdd 0 comparator_load
 
 .option reltol=1e-4

@@ -15,7 +15,7 @@ xpd4 in4 j4 cat photodiode
 * 2 mA pulses at 1 MHz from 200 ns, the last flat top centred on 19.2029 us
 ipd1 cat j1 dc 0 ac 1 PULSE(0 2m 200n 2n 2n 1.8n 1u 20)
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 0 tica
 xload outp outn vdd 0 comparator_load
 
 .option reltol=1e-4

@@ -26,7 +26,7 @@ xclamp1 in1 vclamp 0 clamp
 xclamp2 in2 vclamp 0 clamp
 xclamp3 in3 vclamp 0 clamp
 xclamp4 in4 vclamp 0 clamp
-xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
+xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm rsrc ngate rin rsink rdeg bias
 xrestorea xa rx in1 in2 ctla ctla vdd 0 restore
 xrestoreb xb rx in3 in4 ctlb ctlb vdd 0 restore
 

@@ -33,7 +33,7 @@ ipd3 cat j3 PULSE(0 5u 20n 2n 2n 1.8n 1u 1)
 ipd4 cat j4 PULSE(0 5u 20n 2n 2n 1.8n 1u 1)
 ipd1b cat j1 PULSE(0 20u {second} 2n 2n 1.8n 1u 1)
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 0 tica
 xload outp outn vdd 0 comparator_load
 
 .option reltol=1e-4

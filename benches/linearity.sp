@@ -47,15 +47,14 @@ ipd2a60 cat j2 PULSE(0 15u 295n 2n 2n 1.8n 1u)
 ipd3a60 cat j3 PULSE(0 15u 295n 2n 2n 1.8n 1u)
 ipd4a60 cat j4 PULSE(0 15u 295n 2n 2n 1.8n 1u)
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 clampret tica
+vclampret clampret 0 0
 xload outp outn vdd 0 comparator_load
 
 .option reltol=1e-4
 
 .control
-save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(xdut.xbalun.tail)
-save @m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id]
+save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(in1) i(vclampret)
 
 * the edges take 2 ns, so a 50 ps step holds every peak to 0.01 %
 tran 50p 320n 0 50p
@@ -122,26 +121,27 @@ foreach case single shared
   let single = 0
 end
 
-* balun headroom at the output peak of the 60 uA pulse on input 1
+* output peak of the 60 uA pulse on input 1
 let single_60 = 145n
 let single_60_end = single_60 + gap - 2n
 let single_60_base = single_60 - 2n
 meas tran peak_at max_at diff from=$&single_60 to=$&single_60_end
 meas tran sum_v find v(xdut.sum) at=peak_at
-meas tran tail_vds find v(xdut.xbalun.tail) at=peak_at
-meas tran tail_vdsat find @m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8[vdsat] at=peak_at
-let tail_margin_v = tail_vds - tail_vdsat
 
 * peak time as in a run of the pulse alone, which starts it at 20 ns
 let peak_time = peak_at - single_60 + 20n
 
 * clamp current, and its share of the 60 uA pulse
-let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
+let clamp_current = abs(i(vclampret))
 meas tran clamp_rest avg clamp_current from=$&single_60_base to=$&single_60
-meas tran clamp_peak max clamp_current from=$&single_60 to=$&single_60_end
+
+* the return also carries the charging current of the clamps' junctions, which is nil where the input peaks, and
+* the clamp conducts most there
+meas tran in_peak_at max_at v(in1) from=$&single_60 to=$&single_60_end
+meas tran clamp_peak find clamp_current at=in_peak_at
 let clamp_rest_ua = 1e6 * clamp_rest
 let clamp_peak_ua = 1e6 * clamp_peak
 let clamp_share_pct = 100 * (clamp_peak - clamp_rest) / 60u
-print peak_time sum_v tail_margin_v clamp_peak_ua clamp_rest_ua clamp_share_pct
+print peak_time sum_v clamp_peak_ua clamp_rest_ua clamp_share_pct
 .endc
 .end

@@ -13,7 +13,7 @@ xpd2 in2 j2 cat photodiode
 xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 0 tica
 xload outp outn vdd 0 comparator_load
 
 * the same four cells in parallel on input 1 of a second combiner, 8 pF behind 12.5 ohm
@@ -24,7 +24,7 @@ xone2 one1 jone cat photodiode
 xone3 one1 jone cat photodiode
 xone4 one1 jone cat photodiode
 
-xone one1 one2 one3 one4 oneoutp oneoutn vdd 0 tica
+xone one1 one2 one3 one4 oneoutp oneoutn vdd 0 0 tica
 xoneload oneoutp oneoutn vdd 0 comparator_load
 
 .control

@@ -9,7 +9,7 @@ xpd1 in1 j1 cat photodiode
 xpd2 in2 j2 cat photodiode
 xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 0 tica
 xload outp outn vdd 0 comparator_load
 
 .control
@@ -29,8 +29,7 @@ let x_v = v(xdut.xa)
 let xb_v = v(xdut.xb)
 let sum_v = v(xdut.sum)
 let out_v = v(outp)
-let tail_v = v(xdut.xbalun.tail)
-print in_v boost_v x_v xb_v sum_v out_v tail_v
+print in_v boost_v x_v xb_v sum_v out_v
 
 * bias lines into the core
 let nsink_v = v(xdut.nsink)
@@ -44,11 +43,8 @@ let pboost_vsd = v(vdd) - v(xdut.boost1)
 let m1_vds = v(xdut.xa) - v(in1)
 print pboost_vsd m1_vds
 
-* branch currents in uA
-let reference_ua = 1e6 * abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
-let tail_ua = 1e6 * abs(@m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8[id])
-let keeper_copy_ua = 1e6 * abs(@m.xdut.xbias.xmpk.msky130_fd_pr__pfet_01v8_lvt[id])
+* supply current
 let supply_ma = -1e3 * i(vdd)
-print reference_ua tail_ua keeper_copy_ua supply_ma
+print supply_ma
 .endc
 .end

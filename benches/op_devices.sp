@@ -1,4 +1,4 @@
-* operating point of the devices inside the core, on its schematic
+* operating point of the devices inside the core, the balun and the bias block, on their schematics
 .include ../circuits/tica.sp
 .include photodiode.sp
 .include comparator_load.sp
@@ -9,7 +9,7 @@ xpd1 in1 j1 cat photodiode
 xpd2 in2 j2 cat photodiode
 xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 0 tica
 xload outp outn vdd 0 comparator_load
 
 .control
@@ -44,5 +44,12 @@ print m3_vsd m3_margin_mv cascode_vsd cascode_margin_mv
 let gm1_ms = 1e3 * @m.xdut.xcore.xrgc1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm2_ms = 1e3 * @m.xdut.xcore.xrgc1.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
 print gm1_ms gm2_ms
+
+* balun tail, reference and keeper copy
+let tail_v = v(xdut.xbalun.tail)
+let tail_ua = 1e6 * abs(@m.xdut.xbalun.xmt.msky130_fd_pr__nfet_01v8[id])
+let reference_ua = 1e6 * abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
+let keeper_copy_ua = 1e6 * abs(@m.xdut.xbias.xmpk.msky130_fd_pr__pfet_01v8_lvt[id])
+print tail_v tail_ua reference_ua keeper_copy_ua
 .endc
 .end

@@ -26,14 +26,15 @@ iamb2 cat j2 dc {ambient}
 iamb3 cat j3 dc {ambient}
 iamb4 cat j4 dc {ambient}
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 clampret tica
+vclampret clampret 0 0
 xload outp outn vdd 0 comparator_load
 
 .option reltol=1e-4
 
 .control
 save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(xdut.nsink) v(in1)
-save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id]
+save i(vclampret)
 
 * the edges take 2 ns, and the recovery after them is slow, so a 50 ps step is enough
 set stop = "{$&stop_ns}n"
@@ -98,9 +99,10 @@ let nsink_excursion_mv = 1000 * nsink_worst
 let sum_excursion_mv = 1000 * sum_worst
 
 * the input's rise and the clamp that stops it
-let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
+let clamp_current = abs(i(vclampret))
 meas tran in_top max v(in1) from=20n to=150n
-meas tran clamp_top max clamp_current from=20n to=150n
+meas tran in_top_at max_at v(in1) from=20n to=150n
+meas tran clamp_top find clamp_current at=in_top_at
 let in_rise_mv = 1000 * (in_top - in_base)
 let clamp_peak_ma = 1000 * clamp_top
 

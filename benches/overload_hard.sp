@@ -15,7 +15,7 @@ xpd4 in4 j4 cat photodiode
 * flat top centred on 22.9 ns
 ipd1 cat j1 PULSE(0 20m 20n 2n 2n 1.8n 1u)
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 0 tica
 xload outp outn vdd 0 comparator_load
 
 .option reltol=1e-4

@@ -26,7 +26,7 @@ xrestoreb xb rx in3 in4 ctlb gateb vdd 0 restore
 xcomb2 ia ib sum vkeep vdd 0 comb2
 xlpf sum ref lpfb 0 lpf
 xbalun sum ref outp outn ntail vdd 0 balun
-xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loopa loopb refa refb bias
+xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loopa loopb refa refb rsrc ngate rin rsink rdeg bias
 xload outp outn vdd 0 comparator_load
 
 * wire loads of tica.sp

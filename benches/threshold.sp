@@ -21,13 +21,14 @@ ipd1p6 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
 ipd1p7 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
 ipd1p8 cat j1 PULSE(0 0 1n 2n 2n 1.8n 1u)
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 clampret tica
+vclampret clampret 0 0
 xload outp outn vdd 0 comparator_load
 
 .option reltol=1e-4
 
 .control
-save @m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id] v(in1)
+save i(vclampret) v(in1)
 set keep = $curplot
 
 * pulses 20 ns apart, since at ss_hot the input is back within 0.1 mV of rest only about 16 ns after the start of a 3 mA pulse
@@ -54,14 +55,19 @@ foreach ladder 1 2
   * the edges take 2 ns, and a 100 ps step moves the threshold by less than 0.01 % from a 50 ps one
   tran 100p 161n 0 100p
 
-  let clamp_current = abs(@m.xdut.xclamp1.xmc.msky130_fd_pr__pfet_01v8[id])
+  let clamp_current = abs(i(vclampret))
   meas tran in_first avg v(in1) from=0.5n to=1n
   foreach n 1 2 3 4 5 6 7 8
     let k = $n - 1
     let start = 1n + k * {$keep}.gap
     let base_start = start - 0.5n
     let peak_end = start + 11n
-    meas tran clamp_peak max clamp_current from=$&start to=$&peak_end
+
+    * the return carries the other three clamps and the charging current of every clamp's junctions, so the clamp
+    * is read where the input peaks, where that charging current is nil, less the rest before the pulse
+    meas tran in_peak_at max_at v(in1) from=$&start to=$&peak_end
+    meas tran clamp_peak find clamp_current at=in_peak_at
+    meas tran clamp_base avg clamp_current from=$&base_start to=$&start
 
     * the input must be back at rest, to 0.1 mV against the several hundred millivolts that it rises by
     meas tran in_base avg v(in1) from=$&base_start to=$&start
@@ -71,7 +77,7 @@ foreach ladder 1 2
       quit 1
     end
 
-    let share = clamp_peak / {$keep}.amps[k]
+    let share = (clamp_peak - clamp_base) / {$keep}.amps[k]
     let pulse_ua = 1e6 * {$keep}.amps[k]
     echo "clamp at $&pulse_ua uA: $&share of the pulse"
     let {$keep}.shares[k] = share

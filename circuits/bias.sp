@@ -1,4 +1,6 @@
-.subckt bias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loopa loopb refa refb
+.subckt bias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loopa loopb refa refb rsrc ngate rin rsink rdeg
+
+* rsrc, ngate and the replica's rin, rsink and rdeg are ports only for benches to read
 
 * constant-gm reference, 10 uA
 * refa and refb break the reference loop at the pfet gate line, joined at the top level

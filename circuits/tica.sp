@@ -1,4 +1,4 @@
-.subckt tica in1 in2 in3 in4 outp outn vdd vss
+.subckt tica in1 in2 in3 in4 outp outn vdd vss clampret
 
 * buffers and first combiners, each booster output joined to its m1 gate
 xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib xa xb nsink ncas pboost pcas vdd vss core
@@ -7,11 +7,11 @@ xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia
 xrestorea xa rx in1 in2 ctla ctla vdd vss restore
 xrestoreb xb rx in3 in4 ctlb ctlb vdd vss restore
 
-* clamps
-xclamp1 in1 vclamp vss clamp
-xclamp2 in2 vclamp vss clamp
-xclamp3 in3 vclamp vss clamp
-xclamp4 in4 vclamp vss clamp
+* clamps, their return a port of its own, so that a 20 mA pulse stays off the signal ground
+xclamp1 in1 vclamp clampret clamp
+xclamp2 in2 vclamp clampret clamp
+xclamp3 in3 vclamp clampret clamp
+xclamp4 in4 vclamp clampret clamp
 
 * second combiner and balun
 xcomb2 ia ib sum vkeep vdd vss comb2
@@ -19,7 +19,7 @@ xlpf sum ref lpfb vss lpf
 xbalun sum ref outp outn ntail vdd vss balun
 
 * bias, both loops closed
-xbias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
+xbias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm rsrc ngate rin rsink rdeg bias
 
 * wire load
 cwa ia vss 50f ; estimate: core to second combiner

@@ -50,6 +50,10 @@ Ports
    * - vss
      - ground
      - Ground and substrate
+   * - clampret
+     - ground
+     - Return of the four input clamps. It is taken to a pad of its own, so that an overload's current (up to
+       20 mA) stays off vss.
 
 Operating conditions
 --------------------

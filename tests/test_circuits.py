@@ -47,7 +47,7 @@ def test_top_ports():
     for line in (ROOT / "circuits" / "tica.sp").read_text().splitlines():
         if line.startswith(".subckt"):
             assert line.split()[1] == "tica"
-            assert line.split()[2:] == ["in1", "in2", "in3", "in4", "outp", "outn", "vdd", "vss"]
+            assert line.split()[2:] == ["in1", "in2", "in3", "in4", "outp", "outn", "vdd", "vss", "clampret"]
 
 
 def test_corners_reach_both_ends():

@@ -1,7 +1,7 @@
 Noise stretch
 =============
 
-The specification's stretch row asks for 0.25 uA of input-referred noise at every corner. The design after the supply rejection work gives 0.284 to 0.323 uA on the extracted core (release run of 2026-12-21) and 0.298 to 0.342 uA on the schematics, ff_hot the worst in both. Three attempts were made on that design. Each is a patch in ``benches/variants/``, applied by ``make noise-attempts`` to a copy of the project and compared there with the clean project, with the schematics in both trees. Every figure below comes from the run of ``make noise-attempts`` of 2026-12-21 on the design as released.
+The specification's stretch row asks for 0.25 uA of input-referred noise at every corner. The design after the supply rejection work gives 0.284 to 0.323 uA on the extracted core (release run of 2026-12-21) and 0.298 to 0.342 uA on the schematics, ff_hot the worst in both. Three attempts were made on that design. Each is a patch in ``benches/variants/``, applied by ``make noise-attempts`` to a copy of the project and compared there with the clean project, with the schematics in both trees. Every figure below comes from the run of ``make noise-attempts`` of 2026-12-21 on the design as released. The patches were made against commit 0c655e8. Since then the booster source has been redrawn at 120/0.35 and the clamp widened, so the patches of attempts 1 and 3, which change those lines, no longer apply, and ``make noise-attempts`` stops with "does not apply" until they are made again on the present design.
 
 Where the noise comes from
 --------------------------

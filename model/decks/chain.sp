@@ -4,7 +4,7 @@ model fit: static output against a dc input current, keeper held off and ref hel
 .include $ROOT/benches/comparator_load.sp
 
 vdd vdd 0 {vdd}
-xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
+xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm rsrc ngate rin rsink rdeg bias
 xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib xa xb nsink ncas pboost pcas vdd 0 core
 xclamp1 in1 vclamp 0 clamp
 xclamp2 in2 vclamp 0 clamp

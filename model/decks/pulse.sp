@@ -16,7 +16,7 @@ xpd4 in4 j4 cat photodiode
 * one source for each input and amplitude, set by alter before each run
 $PULSE_SOURCES
 
-xdut in1 in2 in3 in4 outp outn vdd 0 tica
+xdut in1 in2 in3 in4 outp outn vdd 0 0 tica
 xload outp outn vdd 0 comparator_load
 
 .option reltol=1e-4

@@ -32,6 +32,7 @@ The core measures 105.0 by 80.8 um (8484 um2, `signoff run signoff/core.toml` of
 | outp, outn | output | Differential output to the comparator. Light makes outp rise above outn. |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | Ground and substrate |
+| clampret | ground | Return of the four input clamps. It is taken to a pad of its own, so that an overload's current (up to 20 mA) stays off vss. |
 
 The linear range is 10 to 60 uA of total photocurrent, on one input or shared by several.
 
@@ -98,7 +99,7 @@ Every target sets itself up on a fresh clone. The first target that runs Python 
 | Bench | Figures |
 |---|---|
 | op | rest levels of the top-level nets and of x in both pairs, the bias lines into the core, headroom of the booster source and M1, branch currents outside the core |
-| levels | clamp_rest_ua of each clamp, sum_err_pct of sum against 32/49 of vdd, x_err_pct of each pair against the replica (and xa_err_pct, xb_err_pct for the 30 mismatch samples at tt and ss_cold), sink_margin_mv of the replica's sink and cascode |
+| levels | clamp_rest_ua of the four clamps together (their return), sum_err_pct of sum against 32/49 of vdd, x_err_pct of each pair against the replica (and xa_err_pct, xb_err_pct for the 30 mismatch samples at tt and ss_cold), sink_margin_mv of the replica's sink and cascode |
 | ac | zt_db and bw_mhz of each input, zt_spread_db, booster gain and input impedance of input 1 |
 | psrr | psrr_db, the worst differential output over a ripple on vdd from 10 kHz to 1 GHz with the inputs dark, its frequency, and its value at 100 kHz, 1, 10 and 100 MHz |
 | noise | in_ua of each input, integrated contributions by block (post script `benches/noise.py`), a lone res_high_po against 4kT/R |
