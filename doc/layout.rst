@@ -77,3 +77,84 @@ Sign-off
      - caught by LVS, three pfet_01v8_lvt in the layout against two in the schematic
 
 The 220 MHz limit of the core's row comes from the chain's budget. In the runs of 2026-12-20, before the cascodes, the whole input gave 151 MHz at ss_hot and the core 269 MHz, so the stages after the core (the sum node on R4 and the balun) act as one pole near 180 MHz when the two are added as the squares of their time constants. With that pole, the core must hold 220 MHz for the chain to reach the 140 MHz of the specification.
+
+Layout of the clamp and the second combiner
+===========================================
+
+``layout/clamp.py`` and ``layout/comb2.py`` draw ``circuits/clamp.sp`` and ``circuits/comb2.sp`` with the same drawing functions as the core, and ``make gds`` writes ``build/gds/clamp.gds`` and ``build/gds/comb2.gds``. Each leaf has its own sign-off configuration, ``signoff/clamp.toml`` and ``signoff/comb2.toml``, with one row on the block alone. The whole circuit still simulates both on their schematics.
+
+Clamp
+-----
+
+The clamp pfet (1000/0.18) is one row of 100 fingers of 10 um. Its n-well holds an n-tap ring on the input, so the body is the input, and a p-tap ring on vss surrounds the well. The sources face the bottom edge and the drains the top edge, past the gate bar. vclamp leaves the gate pad on metal 3.
+
+The clamp must carry a 20 mA pulse, so both buses are sized for it at 1 mA for each um of metal 1 or metal 2 width. Two metal 2 sheets lie over the row. The in sheet covers the lower half of the fingers and runs out past the bottom edge, and the vss sheet covers the upper half, the gate bar and the n-tap ring up to the p-tap ring. Each source and drain stripe reaches its sheet through a column of via1 along its own half. The current crosses each sheet over its full 54 um, and no metal 1 stripe carries more than 0.2 mA (0.8 mA/um).
+
+The block takes 824 um2 (58.3 by 14.1 um), against 400 um2 planned. The diffusion of the row alone is 544 um2 with the 0.36 um stripes of ``layout/devices.py`` and would be 470 um2 with the narrowest contacted stripe of the kit, so 1000 um of gate at l = 0.18 does not fit in 400 um2.
+
+Extraction adds 302 fF from in to vss that the schematic does not carry. About 88 fF of it is the n-well over the substrate, about 50 fF the metal 2 sheets over the stripes of the other net, and the rest the interleaved stripes themselves. The clamp is extracted with wire resistance (``parasitics = "rc"``), so its row sees the drop of the pulse current in the metal.
+
+Second combiner
+---------------
+
+The route resistors rwa and rwb are straight metal 1 strips of 1 by 40 um under the kit's metal 1 resistor marker (68/13, met1.res), which Magic reads as rmetal1 and extracts as sky130_fd_pr__res_generic_m1. ia and ib enter at the left ends and a metal 1 bar joins the right ends on sum. R4 is one res_high_po unit of 2 by 6.77 um, laid along x above the strips with its sum head beside the keeper's sources. The keeper xmk (20/0.15 in 4 fingers) is turned so that its drain bus (vdd) lies on the right edge, and a p-tap on vss runs along the top edge. Metal 2 joins R4's sum head, the keeper's source bus and the bar. The block takes 320 um2 (42.1 by 7.6 um).
+
+Magic puts the capacitance of each strip on the resistor's body, which the extracted netlist holds as a floating net, so sum carries only about 7 fF of its own wiring. The wire-load estimate of 60 fF on sum is gone from ``comb2.sp``, and the whole circuit now has no wire load on sum.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Layer
+   * - clamp
+     - in, vss
+     - metal 2
+   * - clamp
+     - vclamp
+     - metal 3
+   * - comb2
+     - ia, ib, vss
+     - metal 1
+   * - comb2
+     - sum, vkeep, vdd
+     - metal 2
+
+Sign-off
+--------
+
+``signoff run signoff/clamp.toml`` and ``signoff run signoff/comb2.toml`` of 2026-12-21 both ended SIGNOFF PASS. DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the layout fault passed in each, and each row was met at all five corners on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - clamp_current (mA)
+     - at least 20
+     - 64.7
+     - 57.0
+     - 41.8
+     - 73.5
+     - 92.3
+   * - keeper_rest (%)
+     - at most 0.2
+     - 7.7e-6
+     - 1.6e-4
+     - 1.4e-6
+     - 8.3e-7
+     - 2.7e-4
+
+clamp_current is the clamp's current with the input at the lower of 1.98 V and vdd + 0.3 V, the highest level that rows in_peak and in_over_vdd allow during a 20 mA pulse, with vclamp from the bias block. M1 turns off as the input rises, so the clamp must take the whole pulse there.
+
+keeper_rest is the keeper's current over R4's, with sum 2 % under its rest level of 32/49 of vdd and vkeep from the bias block. The replica loop sets sum through a copy of R4 that has no keeper, so the keeper's share of R4's current raises sum by the same share unseen by the loop. The keeper is given a tenth of the 2 % that row sum_level allows.
+
+The layout faults are the clamp drawn without its n-tap ring, which leaves the n-well floating, and the metal 1 resistor marker over rwa alone, which shorts ib to sum. LVS caught both.
