@@ -7,8 +7,8 @@ vdd vdd 0 {vdd}
 * to conduct, whichever is lower
 vin in 0 {min(1.98, vdd + 0.3)}
 
-xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
-xdut in vclamp 0 clamp
+xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm rsrc ngate rin rsink rdeg bias
+xdut in vclamp 0 0 clamp
 
 .control
 op

@@ -22,10 +22,10 @@ xpd4 in4 j4 cat photodiode
 xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib xa xb nsink ncas pboost pcas vdd 0 core
 
 * clamps, bias with both loops closed, restorers
-xclamp1 in1 vclamp 0 clamp
-xclamp2 in2 vclamp 0 clamp
-xclamp3 in3 vclamp 0 clamp
-xclamp4 in4 vclamp 0 clamp
+xclamp1 in1 vclamp 0 0 clamp
+xclamp2 in2 vclamp 0 0 clamp
+xclamp3 in3 vclamp 0 0 clamp
+xclamp4 in4 vclamp 0 0 clamp
 xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm rsrc ngate rin rsink rdeg bias
 xrestorea xa rx in1 in2 ctla ctla vdd 0 restore
 xrestoreb xb rx in3 in4 ctlb ctlb vdd 0 restore
@@ -38,6 +38,7 @@ xcomb2 ia_load ib_load sum vkeep vdd 0 comb2
 * wire loads of the top level
 cwa ia 0 50f
 cwb ib 0 50f
+cws sum 0 60f
 cwk vkeep 0 50f
 cwc vclamp 0 100f
 cwi1 in1 0 30f

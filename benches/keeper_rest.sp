@@ -10,7 +10,7 @@ vkeeper vdd_keeper 0 {vdd}
 * the most vgs
 vsum sum 0 {0.98 * 32 / 49 * vdd}
 
-xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
+xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm rsrc ngate rin rsink rdeg bias
 xdut ia ib sum vkeep vdd_keeper 0 comb2
 
 .control

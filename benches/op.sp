@@ -38,6 +38,14 @@ let pboost_v = v(xdut.pboost)
 let pcas_v = v(xdut.pcas)
 print nsink_v ncas_v pboost_v pcas_v
 
+* the other filtered lines of the bias block
+let ntail_v = v(xdut.ntail)
+let vkeep_v = v(xdut.vkeep)
+let vclamp_v = v(xdut.vclamp)
+let lpfb_v = v(xdut.lpfb)
+let loop_v = v(xdut.loop)
+print ntail_v vkeep_v vclamp_v lpfb_v loop_v
+
 * headroom
 let pboost_vsd = v(vdd) - v(xdut.boost1)
 let m1_vds = v(xdut.xa) - v(in1)

@@ -17,10 +17,10 @@ xpd3 in3 j3 cat photodiode
 
 * the combiner, with each loop broken by a probe: v(gate) = v(boost) + vprobe
 xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 gate1 gate2 gate3 gate4 ia ib xa xb nsink ncas pboost pcas vdd 0 core
-xclamp1 in1 vclamp 0 clamp
-xclamp2 in2 vclamp 0 clamp
-xclamp3 in3 vclamp 0 clamp
-xclamp4 in4 vclamp 0 clamp
+xclamp1 in1 vclamp 0 0 clamp
+xclamp2 in2 vclamp 0 0 clamp
+xclamp3 in3 vclamp 0 0 clamp
+xclamp4 in4 vclamp 0 0 clamp
 xrestorea xa rx in1 in2 ctla gatea vdd 0 restore
 xrestoreb xb rx in3 in4 ctlb gateb vdd 0 restore
 xcomb2 ia ib sum vkeep vdd 0 comb2
@@ -32,6 +32,7 @@ xload outp outn vdd 0 comparator_load
 * wire loads of tica.sp
 cwa ia 0 50f
 cwb ib 0 50f
+cws sum 0 60f
 cwk vkeep 0 50f
 cwc vclamp 0 100f
 cwi1 in1 0 30f

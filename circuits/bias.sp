@@ -94,7 +94,8 @@ xmoa oa d8 otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 xmob loopa rtap otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmla oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long mirror for a low offset
 xmlb loopa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcc loopb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, dominant pole of the replica loop
+xcc vss loopb vss vss sky130_fd_pr__nfet_01v8 w=72 l=8 nf=4 ad=13.05 as=13.05 pd=91.45 ps=91.45 ; 5 pF with its mim, dominant pole of the replica loop
+xccm loopb vss sky130_fd_pr__cap_mim_m3_1 w=31 l=16
 
 * keeper gate: 6/14 of vdd plus the vgs of a keeper copy
 xmkd vkd vkd d6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeper at 1/20, so the keeper takes about 2 uA when sum reaches d6
@@ -115,27 +116,37 @@ xnq3 pck ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 xnk3 pcd ncas pck vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpc pcd pcd pbs vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 ; cascode copy at its density
 
-* filters, 300 kohm and 10 pF for 53 kHz, on every line that leaves the block
+* filters, 300 kohm and about 10 pF for 53 kHz, on every line that leaves the block
+* each capacitor is a mos gate with a mim stacked over it; every line sits past the gate's threshold at every corner,
+* where the gate gives 6.5 to 7.3 fF/um2 at ss_cold, so the filters stay within 10 % of 10 pF
+* ntail and vclamp sit only 0.5 to 0.75 V over vss, so their gates are lvt
 xft ntd ntail vss sky130_fd_pr__res_high_po w=0.5 l=461
-xct ntail vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xct vss ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xctm ntail vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfs loopb nsink vss sky130_fd_pr__res_high_po w=0.5 l=461
-xcs nsink vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcs vss nsink vss vss sky130_fd_pr__nfet_01v8 w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xcsm nsink vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfc ncd ncas vss sky130_fd_pr__res_high_po w=0.5 l=461
-xcf ncas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcf vss ncas vss vss sky130_fd_pr__nfet_01v8 w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xcfm ncas vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfp pbd pboost vss sky130_fd_pr__res_high_po w=0.5 l=461
-xcp pboost vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcp vdd pboost vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xcpm pboost vdd sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfq pcd pcas vss sky130_fd_pr__res_high_po w=0.5 l=4610 ; 3 mohm: the 0.15 of vdd that m3 is given follows vdd, and must not reach pcas above 5 khz
-xcq pcas vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcq pcas vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, drawn over its own resistor, which is as large
 xfk vkd vkeep vss sky130_fd_pr__res_high_po w=0.5 l=461
-xck vkeep vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xck vss vkeep vss vss sky130_fd_pr__nfet_01v8 w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xckm vkeep vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfl vcd vclamp vss sky130_fd_pr__res_high_po w=0.5 l=461
-xcl vclamp vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcl vss vclamp vss vss sky130_fd_pr__nfet_01v8_lvt w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xclm vclamp vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 
 * bottom plate of the low-pass
 * the loop holds sum at 32/49 of vdd, so up to its own bandwidth sum carries that share of a ripple on vdd through
 * the nsink filter; the low-pass cap sees 9/14 through a matched filter, so the balun does not
 xfb d9 lpfb vss sky130_fd_pr__res_high_po w=0.5 l=380 ; 250 kohm, set in the psrr bench so that this node, with the low-pass cap on it, follows as nsink does
-xcb lpfb vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 ; 12 pF
+xcb vss lpfb vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6 ; 12 pF with its mim
+xcbm lpfb vss sky130_fd_pr__cap_mim_m3_1 w=64 l=19
 
 * wire load
 cwr refa vdd 30f ; estimate: reference gate line to seven mirrors

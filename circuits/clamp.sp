@@ -1,4 +1,6 @@
-.subckt clamp in vclamp ret
+.subckt clamp in vclamp ret vss
+
+* ret takes the clamp's current; vss only ties the guard ring around the n-well
 
 * the clamp sits in its own n-well on the input, so its threshold does not move with the input level
 * l is 0.18 and not 0.15 because the threshold of the shortest pfet rolls off: at ff_hot it leaks about 50 times

@@ -8,10 +8,10 @@ xrestorea xa rx in1 in2 ctla ctla vdd vss restore
 xrestoreb xb rx in3 in4 ctlb ctlb vdd vss restore
 
 * clamps, their return a port of its own, so that a 20 mA pulse stays off the signal ground
-xclamp1 in1 vclamp clampret clamp
-xclamp2 in2 vclamp clampret clamp
-xclamp3 in3 vclamp clampret clamp
-xclamp4 in4 vclamp clampret clamp
+xclamp1 in1 vclamp clampret vss clamp
+xclamp2 in2 vclamp clampret vss clamp
+xclamp3 in3 vclamp clampret vss clamp
+xclamp4 in4 vclamp clampret vss clamp
 
 * second combiner and balun
 xcomb2 ia ib sum vkeep vdd vss comb2
@@ -24,6 +24,7 @@ xbias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cg
 * wire load
 cwa ia vss 50f ; estimate: core to second combiner
 cwb ib vss 50f ; estimate
+cws sum vss 60f ; estimate: sum to the balun and the low-pass
 cwk vkeep vss 50f ; estimate
 cwc vclamp vss 100f ; estimate: clamp gate line
 cwi1 in1 vss 30f ; estimate: input pad route
