@@ -77,3 +77,90 @@ Sign-off
      - caught by LVS, three pfet_01v8_lvt in the layout against two in the schematic
 
 The 220 MHz limit of the core's row comes from the chain's budget. In the runs of 2026-12-20, before the cascodes, the whole input gave 151 MHz at ss_hot and the core 269 MHz, so the stages after the core (the sum node on R4 and the balun) act as one pole near 180 MHz when the two are added as the squares of their time constants. With that pole, the core must hold 220 MHz for the chain to reach the 140 MHz of the specification.
+
+Layout of the low-pass and the DC restorer
+==========================================
+
+``layout/lpf.py`` and ``layout/restore.py`` draw the low-pass and the DC restorer with the functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/lpf.gds`` and ``build/gds/restore.gds``. Each block is signed off alone by its own configuration (``signoff/lpf.toml`` and ``signoff/restore.toml``), because the benches of the whole circuit still read both blocks as schematics.
+
+Low-pass
+--------
+
+The 1 Mohm resistor xr is drawn as 28 straight res_high_po units of 0.5 by 55 um, joined end to end in metal 1, so that LVS adds them up to the 1540 um of the schematic. A bent resistor would not be measured reliably. The units lie under the 63 by 63 um MIM capacitor, whose metal 3 plate is bot and whose top plate is out. A substrate tap ring at vss surrounds the block and serves as the resistor's body. in and out leave the resistor on metal 2 below the plate, and out climbs to the top plate beside it.
+
+DC restorer
+-----------
+
+The restorer is built in five rows. From the bottom they hold:
+
+- the sinks xsa and xsb and the floor's sink copy xfs, each in four fingers of 4 um, with their sources on the substrate tap along the bottom edge.
+- the error pair, with xfc and xfl beside it. xpa and xpb have two fingers each, 1.0 and 1.07 um wide, in one diffusion in the order xpa, xpb, xpb, xpa about the drain of xpb. All four fingers are centred on one line, so both devices share one centroid. A dummy finger with every terminal on vss closes each end.
+- the tail mirror and the nfet mirror, with xtt and xnc in one diffusion and xtd and xna in another above it. The gates of each mirror meet on the buses between the two.
+- xfp, whose 20 um gate is contacted on the rx line, and an n-tap at vdd.
+- the pfet loads, that is xtp, then xld with xlb, then xla with xlc. The two devices of each mirror lie side by side and share their source stripe.
+
+The 18 by 18 um integrator capacitor lies over the upper four rows. Its metal 3 plate is vss and reaches the vss buses through a tab at its left side, because no via2 may lie under the capacitor. ctl runs on metal 3 at the right edge, clear of the plate, and joins xlc, xnc, xfl and the top plate. Every other route is on metal 1 and metal 2. The lines between the pair and its loads cross the long gates of the mirrors and of xfp, and the taps under them carry li only.
+
+Where fingers of two widths share a diffusion, the narrower finger keeps 0.1 um of the stripe between them, so that no poly runs beside the wider diffusion.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Layer
+   * - lpf
+     - in, out
+     - metal 2 (out also on the top plate, metal 4)
+   * - lpf
+     - bot
+     - metal 3
+   * - lpf
+     - vss
+     - metal 1
+   * - restore
+     - x, rx, ina, inb, gate
+     - metal 2
+   * - restore
+     - ctl
+     - metal 3
+   * - restore
+     - vdd, vss
+     - metal 1
+
+Sign-off
+--------
+
+``signoff run signoff/lpf.toml`` and ``signoff run signoff/restore.toml`` of 2026-12-21 both ended SIGNOFF PASS with the figures below, on the extracted netlists at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Low-pass
+     - DC restorer
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+     - no violation
+   * - LVS
+     - 2 devices and 4 ports match
+     - 18 devices and 8 ports match
+   * - Area
+     - 4434.7 um2, 65.7 by 67.6 um
+     - 606.9 um2, 22.5 by 27.0 um
+   * - Extracted wiring
+     - 423.2 fF
+     - 122.9 fF
+   * - Own row
+     - corner 14.0 kHz (ss_hot) to 25.1 kHz (ss_cold), 18.2 kHz at tt, at most 100 kHz
+     - x above rx by 0.50 to 0.89 % of the drop of rx below vdd (3.2 to 4.4 mV), at most 1 %
+   * - Layout fault
+     - one link across two resistor units, caught by LVS
+     - the pair's widths exchanged, caught by LVS
+
+The restorer's row runs the block with the core, the clamps, the bias block and the second combiner around it and 50 uA of dc on every input. Its limit of 1 % is the one of the row x_level, and the drop of rx below vdd is least at ff_hot (360 mV), where the row comes closest.
+
+On the schematic the restorer holds x 2.9 to 3.9 mV above rx at the five corners. The extracted block gives 0.3 to 0.9 mV more at tt, ss_hot, ss_cold and ff_cold and 0.2 mV less at ff_hot. The pair's two fingers of each side are the cause, because the models read each finger at its own width of 1.0 or 1.07 um. The schematic with nf=2 on xpa and xpb gives 3.79 mV at tt and 4.07 mV at ss_cold, against 3.80 and 4.23 mV extracted (only those two corners were run). The low-pass gives 19.3 kHz at tt on its schematic, and its extracted wiring brings that to 18.2 kHz.
