@@ -12,6 +12,4 @@ xmt tail ntail vss vss sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=27.1 as=27.1
 * loads
 xlp vdd outp vss sky130_fd_pr__res_high_po w=6 l=33.8 ; 1.9 kohm, 6 um wide for 0.5 % matching
 xln vdd outn vss sky130_fd_pr__res_high_po w=6 l=33.8
-cwp outp vss 30f ; estimate: route to the comparator
-cwn outn vss 30f ; estimate
 .ends balun
