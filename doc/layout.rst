@@ -77,3 +77,83 @@ Sign-off
      - caught by LVS, three pfet_01v8_lvt in the layout against two in the schematic
 
 The 220 MHz limit of the core's row comes from the chain's budget. In the runs of 2026-12-20, before the cascodes, the whole input gave 151 MHz at ss_hot and the core 269 MHz, so the stages after the core (the sum node on R4 and the balun) act as one pole near 180 MHz when the two are added as the squares of their time constants. With that pole, the core must hold 220 MHz for the chain to reach the 140 MHz of the specification.
+
+Layout of the balun
+===================
+
+``layout/balun.py`` draws the balun of ``circuits/balun.sp`` with the drawing functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/balun.gds``. Its device sizes are constants at the top of the script and equal those of the schematic.
+
+Floorplan
+---------
+
+A substrate tap ring at vss surrounds three bands. The load resistors lie on their side in the upper band, with the outputs at their left heads and vdd at their right heads. The pair and the tail share the middle band, drawn upside down so that their source and drain buses face the loads. The degeneration resistors stand in the lower band, with sp and sn at their upper heads and tail at their lower heads.
+
+The pair is one row of 16 fingers of 10 by 0.5 um, interleaved A, B, B, A about one centre (A is xmp, B is xmn), with a dummy finger on its own island at each end. Each dummy has its source, drain and gate on vss. The row is drawn by ``finger_row`` through a pen that turns its p implant into an n implant, because ``finger_row`` draws the implant of a pfet row. A p-tap between the pair and the tail keeps every n-diffusion within 15 um of a p-tap.
+
+Resistors
+---------
+
+Each resistor is two units in parallel at the schematic's length, and each row is dummy, A, B, B, A, dummy, so the two units of one resistor share the centre of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Schematic (um)
+     - Units (um)
+     - Dummies
+   * - xrp, xrn
+     - 12 by 15.7
+     - two of 6 by 15.7
+     - both heads on vss
+   * - xlp, xln
+     - 6 by 33.8
+     - two of 3 by 33.8
+     - both heads on vdd
+
+LVS adds the widths of units in parallel, so each pair is compared as the schematic's device, and drops the dummies because both of their heads are on one net. Units in series at the schematic's width would match its length as well (two of 12 by 7.85 um, two of 6 by 16.9 um). The kit's model gives every res_high_po unit a head resistance of about 345.8 ohm um over its width, so by its formula units in series would raise the degeneration from 460 to 496 ohm (7.6 %) and the loads from 1901 to 1970 ohm (3.7 %) at tt. Two units in parallel give 460 and 1900 ohm, and the same mismatch as the schematic's device, whose area they share.
+
+Routes
+------
+
+outp and outn each run on metal 3 from the left heads of their load units down to their buses in the row, and both drops have the same length. They land left of the row, where the bus of sn does not reach. sp and sn run on metal 3 from the upper heads of the degeneration resistors up across the row to their source buses, also with the same length. tail runs on metal 3 from the lower heads, between the last two units, up to the tail's drain bus.
+
+The extracted wiring gives outp 24.2 fF and outn 21.5 fF. Most of the difference is to vss (3.9 against 2.8 fF), to vdd (0.8 against 0.2 fF) and to the other side's source (1.8 against 0.3 fF). The A fingers and the A load units lie at the ends of their rows, next to the dummies on vss and vdd. Four other orders of the row's buses, extracted in the same way, gave differences of 2.5 to 3.7 fF.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Layer
+   * - outp, outn
+     - metal 3
+   * - inp, inn, ntail
+     - metal 2
+   * - vdd, vss
+     - metal 1
+
+Sign-off
+--------
+
+``signoff run signoff/balun.toml`` of 2026-12-21 ended SIGNOFF PASS with the figures below. Its row runs the balun alone with both inputs at 32/49 of vdd, the level at which the bias loop holds sum, ntail from the bias block and the comparator's input stage as the load. It runs the 30 mismatch samples at tt. The other corners were run with ``signoff sim signoff/balun.toml balun_offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 30 -j 2`` on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - 7 devices and 7 ports match
+   * - Area
+     - 2395 um2, 41.4 by 57.9 um
+   * - Extracted wiring
+     - 136 fF in all
+   * - Output offset, mean and 3 sigma of 30 samples (row balun_offset, within 15 mV)
+     - -9.80 to 8.79 mV at tt, -10.36 to 9.35 mV at ff_hot, the widest of the five corners
+   * - Layout fault: one unit of xlp contacted to outn
+     - caught by LVS, xlp 3 by 33.8 um and xln 9 by 33.8 um in the layout
