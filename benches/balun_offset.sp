@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vin in 0 {32 / 49 * vdd}
 
 * ntail from the bias block with both of its loops closed, as in the whole circuit
-xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
+xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm rsrc ngate rin rsink rdeg bias
 
 xdut in in outp outn ntail vdd 0 balun
 xload outp outn vdd 0 comparator_load

@@ -3,9 +3,10 @@
 .include photodiode.sp
 .include comparator_load.sp
 
-* dark inputs, the input 1 pulse 25 ns after the first, and a 50 ps step
+* dark inputs, the input 1 pulse 45 ns after the first, and a 50 ps step
+* 45 ns, because the low-pass resistor's own capacitance hands the charge of a pulse to ref over some tens of ns
 * func_ambient.sp includes this deck and sets its own values after it, since the last .param wins
-.param ambient=0 second=45n max_step=50p
+.param ambient=0 second=65n max_step=50p
 
 * the same in whole nanoseconds and picoseconds for the control block
 .csparam step_ps={max_step/1p} stop_ns={second/1n+25} second_ns={second/1n} top_ns={second/1n+23}

@@ -12,40 +12,41 @@ xpd2 in2 j2 cat photodiode
 xpd3 in3 j3 cat photodiode
 xpd4 in4 j4 cat photodiode
 
-* one pulse every 25 ns from 20 ns, the schedule of the loop below
+* one pulse every 40 ns from 20 ns, the schedule of the loop below
+* 40 ns, because the low-pass resistor's own capacitance hands part of each pulse to ref over some tens of ns
 * input 1 alone
 ipd1s10 cat j1 PULSE(0 10u 20n 2n 2n 1.8n 1u)
-ipd1s20 cat j1 PULSE(0 20u 45n 2n 2n 1.8n 1u)
-ipd1s30 cat j1 PULSE(0 30u 70n 2n 2n 1.8n 1u)
-ipd1s40 cat j1 PULSE(0 40u 95n 2n 2n 1.8n 1u)
-ipd1s50 cat j1 PULSE(0 50u 120n 2n 2n 1.8n 1u)
-ipd1s60 cat j1 PULSE(0 60u 145n 2n 2n 1.8n 1u)
+ipd1s20 cat j1 PULSE(0 20u 60n 2n 2n 1.8n 1u)
+ipd1s30 cat j1 PULSE(0 30u 100n 2n 2n 1.8n 1u)
+ipd1s40 cat j1 PULSE(0 40u 140n 2n 2n 1.8n 1u)
+ipd1s50 cat j1 PULSE(0 50u 180n 2n 2n 1.8n 1u)
+ipd1s60 cat j1 PULSE(0 60u 220n 2n 2n 1.8n 1u)
 
 * the same totals shared equally by all four inputs
-ipd1a10 cat j1 PULSE(0 2.5u 170n 2n 2n 1.8n 1u)
-ipd2a10 cat j2 PULSE(0 2.5u 170n 2n 2n 1.8n 1u)
-ipd3a10 cat j3 PULSE(0 2.5u 170n 2n 2n 1.8n 1u)
-ipd4a10 cat j4 PULSE(0 2.5u 170n 2n 2n 1.8n 1u)
-ipd1a20 cat j1 PULSE(0 5u 195n 2n 2n 1.8n 1u)
-ipd2a20 cat j2 PULSE(0 5u 195n 2n 2n 1.8n 1u)
-ipd3a20 cat j3 PULSE(0 5u 195n 2n 2n 1.8n 1u)
-ipd4a20 cat j4 PULSE(0 5u 195n 2n 2n 1.8n 1u)
-ipd1a30 cat j1 PULSE(0 7.5u 220n 2n 2n 1.8n 1u)
-ipd2a30 cat j2 PULSE(0 7.5u 220n 2n 2n 1.8n 1u)
-ipd3a30 cat j3 PULSE(0 7.5u 220n 2n 2n 1.8n 1u)
-ipd4a30 cat j4 PULSE(0 7.5u 220n 2n 2n 1.8n 1u)
-ipd1a40 cat j1 PULSE(0 10u 245n 2n 2n 1.8n 1u)
-ipd2a40 cat j2 PULSE(0 10u 245n 2n 2n 1.8n 1u)
-ipd3a40 cat j3 PULSE(0 10u 245n 2n 2n 1.8n 1u)
-ipd4a40 cat j4 PULSE(0 10u 245n 2n 2n 1.8n 1u)
-ipd1a50 cat j1 PULSE(0 12.5u 270n 2n 2n 1.8n 1u)
-ipd2a50 cat j2 PULSE(0 12.5u 270n 2n 2n 1.8n 1u)
-ipd3a50 cat j3 PULSE(0 12.5u 270n 2n 2n 1.8n 1u)
-ipd4a50 cat j4 PULSE(0 12.5u 270n 2n 2n 1.8n 1u)
-ipd1a60 cat j1 PULSE(0 15u 295n 2n 2n 1.8n 1u)
-ipd2a60 cat j2 PULSE(0 15u 295n 2n 2n 1.8n 1u)
-ipd3a60 cat j3 PULSE(0 15u 295n 2n 2n 1.8n 1u)
-ipd4a60 cat j4 PULSE(0 15u 295n 2n 2n 1.8n 1u)
+ipd1a10 cat j1 PULSE(0 2.5u 260n 2n 2n 1.8n 1u)
+ipd2a10 cat j2 PULSE(0 2.5u 260n 2n 2n 1.8n 1u)
+ipd3a10 cat j3 PULSE(0 2.5u 260n 2n 2n 1.8n 1u)
+ipd4a10 cat j4 PULSE(0 2.5u 260n 2n 2n 1.8n 1u)
+ipd1a20 cat j1 PULSE(0 5u 300n 2n 2n 1.8n 1u)
+ipd2a20 cat j2 PULSE(0 5u 300n 2n 2n 1.8n 1u)
+ipd3a20 cat j3 PULSE(0 5u 300n 2n 2n 1.8n 1u)
+ipd4a20 cat j4 PULSE(0 5u 300n 2n 2n 1.8n 1u)
+ipd1a30 cat j1 PULSE(0 7.5u 340n 2n 2n 1.8n 1u)
+ipd2a30 cat j2 PULSE(0 7.5u 340n 2n 2n 1.8n 1u)
+ipd3a30 cat j3 PULSE(0 7.5u 340n 2n 2n 1.8n 1u)
+ipd4a30 cat j4 PULSE(0 7.5u 340n 2n 2n 1.8n 1u)
+ipd1a40 cat j1 PULSE(0 10u 380n 2n 2n 1.8n 1u)
+ipd2a40 cat j2 PULSE(0 10u 380n 2n 2n 1.8n 1u)
+ipd3a40 cat j3 PULSE(0 10u 380n 2n 2n 1.8n 1u)
+ipd4a40 cat j4 PULSE(0 10u 380n 2n 2n 1.8n 1u)
+ipd1a50 cat j1 PULSE(0 12.5u 420n 2n 2n 1.8n 1u)
+ipd2a50 cat j2 PULSE(0 12.5u 420n 2n 2n 1.8n 1u)
+ipd3a50 cat j3 PULSE(0 12.5u 420n 2n 2n 1.8n 1u)
+ipd4a50 cat j4 PULSE(0 12.5u 420n 2n 2n 1.8n 1u)
+ipd1a60 cat j1 PULSE(0 15u 460n 2n 2n 1.8n 1u)
+ipd2a60 cat j2 PULSE(0 15u 460n 2n 2n 1.8n 1u)
+ipd3a60 cat j3 PULSE(0 15u 460n 2n 2n 1.8n 1u)
+ipd4a60 cat j4 PULSE(0 15u 460n 2n 2n 1.8n 1u)
 
 xdut in1 in2 in3 in4 outp outn vdd 0 clampret tica
 vclampret clampret 0 0
@@ -57,7 +58,7 @@ xload outp outn vdd 0 comparator_load
 save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(in1) i(vclampret)
 
 * the edges take 2 ns, so a 50 ps step holds every peak to 0.01 %
-tran 50p 320n 0 50p
+tran 50p 500n 0 50p
 
 * operating point
 * a failed op falls back to a short transient that leaves the 8 us low-pass unsettled
@@ -73,7 +74,7 @@ end
 echo "# case total_ua base_v top_v bottom_v" > linearity_peaks.txt
 let diff = v(outp) - v(outn)
 let points = length(time)
-let gap = 25n
+let gap = 40n
 let pulse_start = 20n
 meas tran first_base avg diff from=18n to=20n
 let single = 1
@@ -122,7 +123,7 @@ foreach case single shared
 end
 
 * output peak of the 60 uA pulse on input 1
-let single_60 = 145n
+let single_60 = 220n
 let single_60_end = single_60 + gap - 2n
 let single_60_base = single_60 - 2n
 meas tran peak_at max_at diff from=$&single_60 to=$&single_60_end

@@ -22,11 +22,11 @@ xpd4 in4 j4 cat photodiode
 xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib xa xb nsink ncas pboost pcas vdd 0 core
 
 * clamps, bias with both loops closed, restorers with each loop closed from ctl to gate
-xclamp1 in1 vclamp 0 clamp
-xclamp2 in2 vclamp 0 clamp
-xclamp3 in3 vclamp 0 clamp
-xclamp4 in4 vclamp 0 clamp
-xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm bias
+xclamp1 in1 vclamp 0 0 clamp
+xclamp2 in2 vclamp 0 0 clamp
+xclamp3 in3 vclamp 0 0 clamp
+xclamp4 in4 vclamp 0 0 clamp
+xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm rsrc ngate rin rsink rdeg bias
 xrestorea xa rx in1s in2 ctla ctla vdd 0 restore
 vsink in1 in1s 0 ; current of input 1's sink
 xrestoreb xb rx in3 in4 ctlb ctlb vdd 0 restore

@@ -25,6 +25,8 @@ xbias vdd vss nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cg
 cwa ia vss 50f ; estimate: core to second combiner
 cwb ib vss 50f ; estimate
 cws sum vss 60f ; estimate: sum to the balun and the low-pass
+cwp outp vss 30f ; estimate: route to the comparator
+cwn outn vss 30f ; estimate
 cwk vkeep vss 50f ; estimate
 cwc vclamp vss 100f ; estimate: clamp gate line
 cwi1 in1 vss 30f ; estimate: input pad route

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and read a second time later. A third reading took the landed first cut, the crossings and the plan of the drawn core (DR14 to DR19), and a fourth the plan for supply rejection past the specification (DR20 and DR21). The reviewers worked concrete cases through it by hand and ran no circuit. The figures of the first cut in DR14 and DR15 come from its crossing runs. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it.
+The plan was reviewed before any circuit was designed, and read a second time later. A third reading took the landed first cut, the crossings and the plan of the drawn core (DR14 to DR19), a fourth the plan for supply rejection past the specification (DR20 and DR21), and later readings the plans for ambient light (DR22 to DR24) and for the drawn leaves and the modes (DR25 to DR34, of which only DR25 is in the table so far). The reviewers worked concrete cases through it by hand and ran no circuit. The figures of the first cut in DR14 and DR15 come from its crossing runs. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The plan was reviewed before any circuit was designed, and read a second time la
      - blocks ambient steps
      - The restorer crosses over at 0.9 to 2.2 MHz with 50 uA of ambient, and its floor keeps ctl near the sinks' threshold in the dark, so an ambient edge is taken up within about 1 us. The rx side of its pair is 7 % wider, which sets a lit x where the rise and the fall of an ambient step leave the least error at ss_hot.
      - Row ambient_step at every corner, met, at most 4.53 mV at ss_hot (release run of 2026-12-21, 14:23).
+   * - DR25
+     - The benches of the whole circuit read devices inside leaves that are to be drawn: the clamp's drain current (overload, linearity, threshold, levels), the balun tail's vdsat (linearity), the replica's sink and cascode vdsat (levels), and the reference's current and a nodeset on nets inside the bias block (startup). A drawn leaf's devices are renumbered, so each such run would be voided at every corner.
+     - blocks recovery, linearity, the clamp rows, the levels rows and startup
+     - The clamps return through a port of their own (clampret), which the benches read through a 0 V source where the input peaks. The replica's nodes and the reference's start-up nets are ports of the bias block, and the sink and cascode margins come from copies of the replica's devices in the bench, set to the replica's terminal voltages. Device probes of the balun and the bias block moved to the benches of ``make probes``.
+     - Every row of ``signoff/tica.toml`` at every corner with the restorer, the clamp, the second combiner, the low-pass and the balun drawn and extracted (signoff run of 2026-12-21). The bias block is not drawn yet.

@@ -81,25 +81,25 @@ The 220 MHz limit of the core's row comes from the chain's budget. In the runs o
 Layout of the clamp and the second combiner
 ===========================================
 
-``layout/clamp.py`` and ``layout/comb2.py`` draw ``circuits/clamp.sp`` and ``circuits/comb2.sp`` with the same drawing functions as the core, and ``make gds`` writes ``build/gds/clamp.gds`` and ``build/gds/comb2.gds``. Each leaf has its own sign-off configuration, ``signoff/clamp.toml`` and ``signoff/comb2.toml``, with one row on the block alone. The whole circuit still simulates both on their schematics.
+``layout/clamp.py`` and ``layout/comb2.py`` draw ``circuits/clamp.sp`` and ``circuits/comb2.sp`` with the same drawing functions as the core, and ``make gds`` writes ``build/gds/clamp.gds`` and ``build/gds/comb2.gds``. Each leaf has its own sign-off configuration, ``signoff/clamp.toml`` and ``signoff/comb2.toml``, with one row on the block alone, and ``signoff/tica.toml`` lists both layouts, so the rows of the whole circuit simulate their extracted netlists.
 
 Clamp
 -----
 
-The clamp pfet (1000/0.18) is one row of 100 fingers of 10 um. Its n-well holds an n-tap ring on the input, so the body is the input, and a p-tap ring on vss surrounds the well. The sources face the bottom edge and the drains the top edge, past the gate bar. vclamp leaves the gate pad on metal 3.
+The clamp pfet (1000/0.18) is one row of 40 fingers of 25 um. Every finger is a device of its own in the extracted netlist, and the whole circuit simulates four clamps, so the fingers are long and few. Its n-well holds an n-tap ring on the input, so the body is the input, and a p-tap ring on vss surrounds the well. The drain is the clamp's return (ret), which the top takes to a port of its own, and only the ring touches the substrate, because two nets that both tap it are one net to the extraction. The sources face the bottom edge and the drains the top edge, past the gate bar. vclamp leaves the gate pad on metal 3.
 
-The clamp must carry a 20 mA pulse, so both buses are sized for it at 1 mA for each um of metal 1 or metal 2 width. Two metal 2 sheets lie over the row. The in sheet covers the lower half of the fingers and runs out past the bottom edge, and the vss sheet covers the upper half, the gate bar and the n-tap ring up to the p-tap ring. Each source and drain stripe reaches its sheet through a column of via1 along its own half. The current crosses each sheet over its full 54 um, and no metal 1 stripe carries more than 0.2 mA (0.8 mA/um).
+The clamp must carry a 20 mA pulse, so both buses are sized for it at 1 mA for each um of metal 1 or metal 2 width. Two metal 2 sheets lie over the row. The in sheet covers the lower half of the fingers and runs out past the bottom edge, and the ret sheet covers the upper half, the gate bar and the n-tap ring up to the edge of the n-well. Each source and drain stripe reaches its sheet through a column of via1 along its own half. The current crosses each sheet over the row's full 22 um.
 
-The block takes 824 um2 (58.3 by 14.1 um), against 400 um2 planned. The diffusion of the row alone is 544 um2 with the 0.36 um stripes of ``layout/devices.py`` and would be 470 um2 with the narrowest contacted stripe of the kit, so 1000 um of gate at l = 0.18 does not fit in 400 um2.
+The block takes 754 um2, against 400 um2 planned. The diffusion of the row alone is about 550 um2 with the 0.36 um stripes of ``layout/devices.py``, so 1000 um of gate at l = 0.18 does not fit in 400 um2.
 
-Extraction adds 302 fF from in to vss that the schematic does not carry. About 88 fF of it is the n-well over the substrate, about 50 fF the metal 2 sheets over the stripes of the other net, and the rest the interleaved stripes themselves. The clamp is extracted with wire resistance (``parasitics = "rc"``), so its row sees the drop of the pulse current in the metal.
+Extraction adds 327 fF of wiring, most of it from in to the return and to the substrate (the n-well over the substrate, the metal 2 sheets over the stripes of the other net, and the interleaved stripes themselves). ``signoff/clamp.toml`` extracts the clamp with wire resistance (``parasitics = "rc"``), so its row sees the drop of the pulse current in the metal. ``signoff/tica.toml`` takes it with capacitance only, because the 2,468 resistors of each clamp made a bench of the whole circuit run more than ten times as long.
 
 Second combiner
 ---------------
 
 The route resistors rwa and rwb are straight metal 1 strips of 1 by 40 um under the kit's metal 1 resistor marker (68/13, met1.res), which Magic reads as rmetal1 and extracts as sky130_fd_pr__res_generic_m1. ia and ib enter at the left ends and a metal 1 bar joins the right ends on sum. R4 is one res_high_po unit of 2 by 6.77 um, laid along x above the strips with its sum head beside the keeper's sources. The keeper xmk (20/0.15 in 4 fingers) is turned so that its drain bus (vdd) lies on the right edge, and a p-tap on vss runs along the top edge. Metal 2 joins R4's sum head, the keeper's source bus and the bar. The block takes 320 um2 (42.1 by 7.6 um).
 
-Magic puts the capacitance of each strip on the resistor's body, which the extracted netlist holds as a floating net, so sum carries only about 7 fF of its own wiring. The wire-load estimate of 60 fF on sum is gone from ``comb2.sp``, and the whole circuit now has no wire load on sum.
+Magic puts the capacitance of each strip on the resistor's body, which the extracted netlist holds as a floating net, so sum carries only about 7 fF of its own wiring. The wire-load estimate of 60 fF for the routes from sum to the balun and the low-pass is no longer in ``comb2.sp``. ``tica.sp`` holds it with the other route estimates until the top is drawn.
 
 Ports
 -----
@@ -111,8 +111,11 @@ Ports
      - Ports
      - Layer
    * - clamp
-     - in, vss
+     - in, ret
      - metal 2
+   * - clamp
+     - vss
+     - metal 1
    * - clamp
      - vclamp
      - metal 3
@@ -126,7 +129,7 @@ Ports
 Sign-off
 --------
 
-``signoff run signoff/clamp.toml`` and ``signoff run signoff/comb2.toml`` of 2026-12-21 both ended SIGNOFF PASS. DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the layout fault passed in each, and each row was met at all five corners on the extracted netlist.
+``signoff run signoff/clamp.toml`` (the clamp in 40 fingers) and ``signoff run signoff/comb2.toml`` of 2026-12-21 both ended SIGNOFF PASS. DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the layout fault passed in each, and each row was met at all five corners on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +143,11 @@ Sign-off
      - ff_hot
    * - clamp_current (mA)
      - at least 20
-     - 64.7
-     - 57.0
+     - 64.9
+     - 57.2
      - 41.8
-     - 73.5
-     - 92.3
+     - 73.6
+     - 92.6
    * - keeper_rest (%)
      - at most 0.2
      - 7.7e-6
@@ -162,12 +165,12 @@ The layout faults are the clamp drawn without its n-tap ring, which leaves the n
 Layout of the low-pass and the DC restorer
 ==========================================
 
-``layout/lpf.py`` and ``layout/restore.py`` draw the low-pass and the DC restorer with the functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/lpf.gds`` and ``build/gds/restore.gds``. Each block is signed off alone by its own configuration (``signoff/lpf.toml`` and ``signoff/restore.toml``), because the benches of the whole circuit still read both blocks as schematics.
+``layout/lpf.py`` and ``layout/restore.py`` draw the low-pass and the DC restorer with the functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/lpf.gds`` and ``build/gds/restore.gds``. Each block is signed off alone by its own configuration (``signoff/lpf.toml`` and ``signoff/restore.toml``), and ``signoff/tica.toml`` lists both layouts for the rows of the whole circuit.
 
 Low-pass
 --------
 
-The 1 Mohm resistor xr is drawn as 28 straight res_high_po units of 0.5 by 55 um, joined end to end in metal 1, so that LVS adds them up to the 1540 um of the schematic. A bent resistor would not be measured reliably. The units lie under the 63 by 63 um MIM capacitor, whose metal 3 plate is bot and whose top plate is out. A substrate tap ring at vss surrounds the block and serves as the resistor's body. in and out leave the resistor on metal 2 below the plate, and out climbs to the top plate beside it.
+The 1 Mohm resistor xr is drawn as 18 straight res_high_po units of 0.35 by 56.1 um, joined end to end in metal 1, so that LVS adds them up to the 1009.8 um of the schematic. A bent resistor would not be measured reliably. The resistor has the least width of the kit because its own capacitance to the substrate takes charge from sum during a pulse and hands it to ref afterwards. Drawn at 0.5 um it moved the output by 22 uV between 19 and 25 ns after a 20 uA pulse at tt, and at 0.35 um by 12 uV, with the tail gone within about 35 ns (func bench on the extracted netlists, 2026-12-21). The units lie under the 63 by 63 um MIM capacitor, whose metal 3 plate is bot and whose top plate is out. A substrate tap ring at vss surrounds the block and serves as the resistor's body. in and out leave the resistor on metal 2 below the plate, and out climbs to the top plate beside it.
 
 DC restorer
 -----------
@@ -230,13 +233,13 @@ Sign-off
      - 2 devices and 4 ports match
      - 18 devices and 8 ports match
    * - Area
-     - 4434.7 um2, 65.7 by 67.6 um
+     - 4434.7 um2, 65.7 by 67.6 um (the plate sets it)
      - 606.9 um2, 22.5 by 27.0 um
    * - Extracted wiring
-     - 423.2 fF
+     - 420.8 fF
      - 122.9 fF
    * - Own row
-     - corner 14.0 kHz (ss_hot) to 25.1 kHz (ss_cold), 18.2 kHz at tt, at most 100 kHz
+     - corner 14.5 kHz (ss_hot) to 26.1 kHz (ss_cold), 18.6 kHz at tt, at most 100 kHz
      - x above rx by 0.50 to 0.89 % of the drop of rx below vdd (3.2 to 4.4 mV), at most 1 %
    * - Layout fault
      - one link across two resistor units, caught by LVS
@@ -244,12 +247,12 @@ Sign-off
 
 The restorer's row runs the block with the core, the clamps, the bias block and the second combiner around it and 50 uA of dc on every input. Its limit of 1 % is the one of the row x_level, and the drop of rx below vdd is least at ff_hot (360 mV), where the row comes closest.
 
-On the schematic the restorer holds x 2.9 to 3.9 mV above rx at the five corners. The extracted block gives 0.3 to 0.9 mV more at tt, ss_hot, ss_cold and ff_cold and 0.2 mV less at ff_hot. The pair's two fingers of each side are the cause, because the models read each finger at its own width of 1.0 or 1.07 um. The schematic with nf=2 on xpa and xpb gives 3.79 mV at tt and 4.07 mV at ss_cold, against 3.80 and 4.23 mV extracted (only those two corners were run). The low-pass gives 19.3 kHz at tt on its schematic, and its extracted wiring brings that to 18.2 kHz.
+On the schematic the restorer holds x 2.9 to 3.9 mV above rx at the five corners. The extracted block gives 0.3 to 0.9 mV more at tt, ss_hot, ss_cold and ff_cold and 0.2 mV less at ff_hot. The pair's two fingers of each side are the cause, because the models read each finger at its own width of 1.0 or 1.07 um. The schematic with nf=2 on xpa and xpb gives 3.79 mV at tt and 4.07 mV at ss_cold, against 3.80 and 4.23 mV extracted (only those two corners were run). The low-pass figures are those of the resistor at 0.35 um (``signoff run signoff/lpf.toml`` of 2026-12-21, after the change).
 
 Layout of the balun
 ===================
 
-``layout/balun.py`` draws the balun of ``circuits/balun.sp`` with the drawing functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/balun.gds``. Its device sizes are constants at the top of the script and equal those of the schematic.
+``layout/balun.py`` draws the balun of ``circuits/balun.sp`` with the drawing functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/balun.gds``. Its device sizes are constants at the top of the script and equal those of the schematic. The estimates of the routes from outp and outn to the comparator (30 fF each) moved from ``balun.sp`` to ``tica.sp``, and ``signoff/tica.toml`` lists the layout.
 
 Floorplan
 ---------

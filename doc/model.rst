@@ -68,7 +68,7 @@ pulses alone up to 250 uA. A keeper that engages early clips the transistors' pu
 
 The same fit then runs ``pulse.sp``, the transistor pulse bench: 10, 30 and 60 uA, and 120 and 250 uA between
 the linear range and the clamp level, on each input in turn. Each input has one transient with its five pulses
-25 ns apart, the largest first, and each peak is taken from the level just before its pulse, because the low-pass
+45 ns apart, the largest first, and each peak is taken from the level just before its pulse, because the low-pass
 keeps a little of every pulse. It prints ``err_db``, the largest gap in dB between
 the model's peak and the transistors', and exits non-zero when a run or a fit fails. The row ``clamp_threshold``
 keeps the clamp level above 250 uA at every corner.

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from devices import *   # noqa: F401,F403  the drawing functions
 
-MC = dict(model="pfet", w=1000, l=0.18, nf=100)   # xmc of clamp.sp, w over all nf fingers
+MC = dict(model="pfet", w=1000, l=0.18, nf=40)   # xmc of clamp.sp, w over all nf fingers
 VIA1_PITCH = 0.32
 
 
@@ -14,7 +14,9 @@ def draw_clamp(layout):
     top = layout.create_cell("clamp")
     pen = Pen(layout, top)
 
-    # one row of 100 fingers, sources (in) down and drains (ret) up past the gate bar
+    # one row of 40 fingers, sources (in) down and drains (ret) up past the gate bar
+    # 40 and not more, because the whole circuit simulates every finger of the four clamps as a device of its own,
+    # and the row is still 22 um wide, as much metal 2 as 20 mA needs across it
     m = mos(pen, 0, 0, MC, gate="left", s="b", dr="t")
     W, w = mos_width(MC), fw(MC)
 
@@ -29,9 +31,8 @@ def draw_clamp(layout):
     ring(pen, *pt, "p")
 
     # metal 2 sheets, 0.28 apart as wide metal needs: in over the lower half of the row and out past the bottom
-    # edge, ret over the upper half, the gate bar and the n-tap ring. Each carries 20 mA across 54 um, and each
-    # stripe reaches its sheet through via1s along its own half, so no metal 1 stripe carries more than half of
-    # its 0.4 mA.
+    # edge, ret over the upper half, the gate bar and the n-tap ring. Each carries 20 mA across the row's width,
+    # and each stripe reaches its sheet through via1s along its own half.
     half = g5(w / 2)
     pen.box("m2", 0, pt[1], W, half - 0.14)
     pen.box("m2", 0, half + 0.14, W, nw[3])

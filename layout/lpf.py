@@ -7,13 +7,13 @@ import klayout.db as db
 from devices import *   # noqa: F401,F403  the drawing functions
 
 # device sizes of lpf.sp
-R = dict(w=0.5, l=1540)      # xr
+R = dict(w=0.35, l=1009.8)   # xr
 C = dict(w=63, l=63)         # xc, top plate on out, metal 3 plate on bot
 # xr in straight units joined in series, since lvs adds up a string of resistors but may not measure a bent one
-UNITS = 28
-UNIT = dict(w=R["w"], l=R["l"] / UNITS)
+UNITS = 18
+UNIT = dict(w=R["w"], l=g5(R["l"] / UNITS))
 PITCH = R["w"] + 0.6
-assert abs(UNITS * UNIT["l"] - R["l"]) < 0.01 * R["l"] and UNIT["l"] == g5(UNIT["l"]), "units must sum to xr's l"
+assert abs(UNITS * UNIT["l"] - R["l"]) < 1e-6, "units must sum to xr's l"
 
 RY = (C["l"] - UNIT["l"]) / 2        # bottom of the bodies, under the plate
 RX = 1.0

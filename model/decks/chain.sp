@@ -6,10 +6,10 @@ model fit: static output against a dc input current, keeper held off and ref hel
 vdd vdd 0 {vdd}
 xbias vdd 0 nsink ncas pboost pcas ntail vkeep vclamp lpfb rx loop loop cgm cgm rsrc ngate rin rsink rdeg bias
 xcore in1 in2 in3 in4 boost1 boost2 boost3 boost4 boost1 boost2 boost3 boost4 ia ib xa xb nsink ncas pboost pcas vdd 0 core
-xclamp1 in1 vclamp 0 clamp
-xclamp2 in2 vclamp 0 clamp
-xclamp3 in3 vclamp 0 clamp
-xclamp4 in4 vclamp 0 clamp
+xclamp1 in1 vclamp 0 0 clamp
+xclamp2 in2 vclamp 0 0 clamp
+xclamp3 in3 vclamp 0 0 clamp
+xclamp4 in4 vclamp 0 0 clamp
 
 * the keeper holds sum only past the balun's full swing, so the signal path is fitted without it
 xcomb2 ia ib sum 0 vdd 0 comb2

@@ -26,7 +26,8 @@ set num_threads=1
 save outp outn xdut.sum xdut.ref
 echo "# input peak_ua base_v top_v" > pulse_peaks.txt
 
-* one run for each input, with a pulse of each amplitude every 25 ns from 1 ns
+* one run for each input, with a pulse of each amplitude every 45 ns from 1 ns
+* 45 ns, because the low-pass resistor's own capacitance hands part of each pulse to ref over some tens of ns
 * the largest comes first, because the low-pass keeps a little of every pulse and the largest peak,
 * near the output limit, is the one that a shifted level would move
 foreach input 1 2 3 4
@@ -35,7 +36,7 @@ foreach input 1 2 3 4
   foreach ua $AMPLITUDES_UA
     let amp = $ua * 1u
     alter @ipd{$input}a{$ua}[pulse] = [ 0 $&amp $&start 2n 2n 1.8n 1u ]
-    let start = start + 25n
+    let start = start + 45n
   end
 
   * the edges take 2 ns, so a 100 ps step holds each peak to 0.05 %
@@ -85,7 +86,7 @@ foreach input 1 2 3 4
     end
 
     echo "$input $ua $&base $&top" >> pulse_peaks.txt
-    let start = start + 25n
+    let start = start + 45n
     let first = 0
   end
 end

@@ -18,11 +18,22 @@ A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the pho
 
 `doc/datasheet.rst` is the datasheet: ports, operating conditions, every characteristic with its source and run, the clamp threshold, the bandwidth gained by combining, the channel model, the walk error and the main curves.
 
-The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py`, with the drawing functions of `layout/devices.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The restorers, the clamps, the second combiner, the low-pass, the balun and the bias block stay schematic. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
+The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py`, with the drawing functions of `layout/devices.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The restorer, the clamp, the second combiner, the low-pass and the balun are drawn as leaves in the same way (`layout/restore.py`, `clamp.py`, `comb2.py`, `lpf.py` and `balun.py`), each with its own configuration in `signoff/` (DRC, LVS and one row on the block alone), and the rows of the whole circuit simulate their extracted netlists too. The bias block stays schematic, and the leaves are not yet assembled into one drawn top. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
 
 ![The drawn core](doc/core.png)
 
 The core measures 105.0 by 80.8 um (8484 um2, `signoff run signoff/core.toml` of 2026-12-21). `doc/layout.rst` describes its floorplan.
+
+Each drawn leaf is judged alone by its own configuration, in runs of 2026-12-21 (`doc/layout.rst`):
+
+| Leaf | Configuration | Area (um2) | Own row, worst corner |
+|---|---|---|---|
+| core | `signoff/core.toml` | 8,484 | core_bw 222.3 MHz at ss_hot, at least 220 |
+| restore | `signoff/restore.toml` | 607 | restore_offset 0.89 % at ff_hot, within 0 to 1 % |
+| clamp | `signoff/clamp.toml` | 754 | clamp_current 41.8 mA at ss_cold, at least 20 |
+| comb2 | `signoff/comb2.toml` | 320 | keeper_rest 0.0003 % at ff_hot, at most 0.2 % |
+| lpf | `signoff/lpf.toml` | 4,435 | lpf_corner 26.1 kHz at ss_cold, at most 100 |
+| balun | `signoff/balun.toml` | 2,395 | balun_offset -9.8 to 8.8 mV at tt (3 sigma of 30 samples), within 15 |
 
 ## Ports
 
@@ -122,16 +133,16 @@ Every target sets itself up on a fresh clone. The first target that runs Python 
 
 The ac, psrr, noise, linearity, overload, ac_ambient and ambient_step benches also write the waveforms that `make datasheet` plots (`wrdata` files in each run's folder). The burst bench writes its output waveform too (`burst.txt`).
 
-ac_ambient.sp and func_ambient.sp include ac.sp and func.sp and set their own `.param` values after them, since the last `.param` wins. The ac and func benches themselves run dark, and func keeps its pulses 25 ns apart at a 50 ps step. func_ambient moves the input 1 pulse to 2 us after the first, because a dc restorer leaves an undershoot for up to about 1 us, and lets the step grow to 500 ps. overload_ambient.sp includes overload.sp in the same way, with 50 uA on every input and the transient run to 1.01 us, which adds err_100ns_mv, err_300ns_mv and worst_mv to its figures.
+ac_ambient.sp and func_ambient.sp include ac.sp and func.sp and set their own `.param` values after them, since the last `.param` wins. The ac and func benches themselves run dark, and func keeps its pulses 45 ns apart at a 50 ps step (linearity 40 ns), because the distributed capacitance of the low-pass resistor hands part of each pulse to ref over some tens of nanoseconds. func_ambient moves the input 1 pulse to 2 us after the first, because a dc restorer leaves an undershoot for up to about 1 us, and lets the step grow to 500 ps. overload_ambient.sp includes overload.sp in the same way, with 50 uA on every input and the transient run to 1.01 us, which adds err_100ns_mv, err_300ns_mv and worst_mv to its figures.
 
-Once the core is drawn, every bench above simulates its extracted netlist, in which the devices are renumbered. The benches therefore probe only the core's ports, among them xa and xb, the summing nodes of the two pairs. The probes of devices inside the core are kept in the benches below, which are listed in `signoff/tica.toml` but feed no row. `signoff run` skips such benches, and `make probes CORNER=tt` runs them on the core's schematic.
+Every bench above simulates the extracted netlists of the drawn leaves, in which the devices are renumbered. The benches therefore probe only ports and nets of the top, among them xa and xb, the summing nodes of the two pairs, the clamps' return (clampret, through a 0 V source) and the replica's nodes, which are ports of the bias block. The clamps' current is read where the input peaks, because the return also carries the charging current of their junctions, which is nil there. The sink and cascode margins of the levels bench come from copies of the replica's two devices in the bench, set to the replica's terminal voltages. The probes of devices inside the leaves are kept in the benches below, which are listed in `signoff/tica.toml` but feed no row. `signoff run` skips such benches, and `make probes CORNER=tt` runs them on the schematics.
 
 | Bench | Figures |
 |---|---|
-| op_devices | sink headroom of input 1, currents of M1, M2, the booster source and M3, the margins of M3 and its cascode over their saturation voltage, gm of M1 and M2 |
+| op_devices | sink headroom of input 1, currents of M1, M2, the booster source and M3, the margins of M3 and its cascode over their saturation voltage, gm of M1 and M2, the balun tail's level and current, the reference current and the keeper copy's current |
 | ac_devices | gm and gds of M3 in both pairs |
 | noise_devices | the noise bench with the core's contribution split into M1, booster, sink, R1, M3 and RS |
-| linearity_devices | M3 margins of both pairs at the output peak of a 60 uA pulse on input 1 |
+| linearity_devices | M3 margins of both pairs and the balun tail's margin at the output peak of a 60 uA pulse on input 1 |
 
 `benches/core_bw.sp` is the bench of the core alone. It drives the core through the photodiodes with the clamps and the bias block as in `circuits/tica.sp`, loads ia and ib with the second combiner, and prints bw_mhz of each input from the pair's output current.
 
