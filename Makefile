@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the drawn leaves, each written by its own script layout/LEAF.py
-LEAVES := core clamp comb2 lpf restore balun
+LEAVES := core clamp comb2 lpf restore balun bias
 GDS := $(LEAVES:%=build/gds/%.gds)
 
 .PHONY: test pytest signoff tt venv $(BENCHES)

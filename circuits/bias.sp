@@ -147,9 +147,4 @@ xclm vclamp vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfb d9 lpfb vss sky130_fd_pr__res_high_po w=0.5 l=380 ; 250 kohm, set in the psrr bench so that this node, with the low-pass cap on it, follows as nsink does
 xcb vss lpfb vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6 ; 12 pF with its mim
 xcbm lpfb vss sky130_fd_pr__cap_mim_m3_1 w=64 l=19
-
-* wire load
-cwr refa vdd 30f ; estimate: reference gate line to seven mirrors
-cwt ntd vss 20f ; estimate
-cwl loopb vss 20f ; estimate
 .ends bias

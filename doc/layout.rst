@@ -325,3 +325,164 @@ Sign-off
      - -9.80 to 8.79 mV at tt, -10.36 to 9.35 mV at ff_hot, the widest of the five corners
    * - Layout fault: one unit of xlp contacted to outn
      - caught by LVS, xlp 3 by 33.8 um and xln 9 by 33.8 um in the layout
+
+Layout of the bias block
+========================
+
+``layout/bias.py`` draws the bias block of ``circuits/bias.sp`` with the drawing functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/bias.gds``. Its device sizes are constants at the top of the script and equal those of the schematic. The block is signed off alone by ``signoff/bias.toml``, and the benches of the whole circuit still read it as a schematic. The wire-load estimates of the schematic (cwr on refa, cwt on ntd and cwl on loopb) are gone, since the extracted netlist carries the wiring.
+
+Floorplan
+---------
+
+The transistors lie in five bands at the lower left, each over its own tap strip. From the bottom they hold:
+
+- the constant-gm reference, the start-up devices, and the tail mirror on ntd with its copies xmnc, xmot and xnq3, the keeper gate's xmkd and the replica's xd2r.
+- the error pair, xnk3, the cascode gate's xmcd and xmcs, and the replica's sink xmsr and cascode xmcr beside the deep n-well of xm1r and xd1r.
+- the pfet mirror on refa and xmpk, in the n-well on vdd.
+- the pfet mirror on cmir, the booster load copy (xmpb with xmsp), and xmpc, xc3r and xm3r, in the same n-well.
+- the error amplifier's load and xsp on vdd, the clamp copy xmrc in its own n-well on rin, and xmpf with xmcl in their own n-well on ctop.
+
+The divider and the replica's resistors stand in rows to the right of the bands. xfq lies under the plate of xcq above the bands, with xrcs, xrc, xrb and xrt beside it. The other filter resistors form a column right of these, and the eight capacitors of the filters and of the replica loop are stacked at the right edge of the block. A substrate tap ring at vss surrounds the block.
+
+Every current mirror is one row of unit fingers with a dummy finger at each end, drawn by ``finger_row``. The dummies have source, drain and gate on the row's rail, so LVS drops them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit (um)
+     - Order of the fingers
+   * - xmr1 (R) and xmr2 (S)
+     - 4/2
+     - D S S R S S D
+   * - xmpa (A), xmpt (T), xmp1 (P), xmp2 (Q)
+     - 10/2
+     - D A T P A A Q T A D
+   * - xmcm (M) and xmcp (C)
+     - 10/2
+     - D M C C M M C C M D
+   * - xmta (T) and xmna (N)
+     - 8/0.5
+     - D T N N T D
+   * - xmpb (B) and xmsp (S)
+     - 3.335/0.35
+     - D B S B S B D
+   * - xmoa (A) and xmob (B)
+     - 2/1
+     - D A B B A D
+   * - xmla (A) and xmlb (B)
+     - 2/2
+     - D A B B A D
+
+The smaller copies of the tail mirror (xmnc, xmot, xnq3) follow the xmta row at their own widths. Each device of the error pair and of its load is drawn as two fingers of half its width, which LVS adds up to the schematic's single finger. The replica's devices sit beside the devices that set their gates, so xmsr lies next to xmcs (loopb), xmcr next to xmcd (ncd), xmsp in the row of xmpb (pbd), xc3r and xm3r next to xmpc (pcd) and xmrc next to xmcl (vcd).
+
+Wells
+-----
+
+xm1r sits in an isolated p-well tied to rin and xd1r in one tied to rmid, both in one deep n-well with an n-well wall between them, drawn by ``pocket`` as the core draws M1 and xd1. The n-well of the two pfet bands joins the pocket's ring on vdd, because Magic requires 4.5 um from a deep n-well to any other n-well. xmrc has its own n-well tied to rin, and xmpf with xmcl one tied to ctop. The replicas of R1 and Rs lie over an n-well on vdd, as R1 and Rs do in the core.
+
+The capacitors stand each on its own tap strip. The last nfet capacitor (xcb) and xcp also have a strip above their fingers, so that no diffusion lies more than 15 um from a tap of its kind (LU.2 and LU.3).
+
+Resistors
+---------
+
+Every resistor is drawn as straight res_high_po units, joined in metal 1 at alternate heads, and LVS adds up a string of units to the schematic's device. Each unit adds a head, about 345.8 ohm um over its width in the kit's model, so the long filter resistors use few long units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Schematic (um)
+     - Units (um)
+   * - xd1 to xd14, xrd1 to xrd4, xr1r1 to xr1r8, xrs1 to xrs4, xr4r1 to xr4r8
+     - as drawn
+     - one each, with a dummy at each end of every row
+   * - xrb, xrt, xrtb, xrcs, xrc
+     - as drawn
+     - one each, xrcs and xrc side by side between dummies
+   * - xft, xfs, xfc, xfp, xfk, xfl
+     - 0.5 by 461
+     - three of 0.5 by 153.665
+   * - xfb
+     - 0.5 by 380
+     - three of 0.5 by 126.665
+   * - xfq
+     - 0.5 by 4610
+     - 71 of 0.5 by 64.93, under xcq
+
+The heads add about 1.4 kohm (0.5 %) to each 300 kohm filter and about 48 kohm (1.6 %) to xfq at tt. The dummy units have both heads on vss, or on vdd over the n-well, because a dummy with its heads on a net of their own leaves that net floating and the operating point singular. The units of w = 0.5 stand 0.3 um apart in the filter column and 0.45 um apart under xcq, which Magic and the kit's deck accept.
+
+Capacitors
+----------
+
+Each filter capacitor is a MOS gate (136/8 in eight fingers, 160/8 for xcb) with its MIM centred over it, and xcc of the replica loop is drawn in the same way (72/8 in four fingers under a 31 by 16 um MIM). Drain, source and body of each MOS gate are on the rail, vss for the nfets and vdd for xcp in its n-well, and its gate is the line. The metal 3 plate reaches the rail bus through a tab beyond the capm, because no via2 may lie under it, and the top plate runs out on metal 4 past the plate's left edge to meet the line. xcq (70 by 70 um) lies over xfq, its plate on vdd and its top plate on pcas.
+
+LVS keeps the MOS capacitors. With drain, source and body on one net and the gate on another, a MOS gate is not a shorted device, and netgen compares it on both sides, gate included. A copy of the layout with the gate of xcs contacted to ncas failed LVS.
+
+Routes
+------
+
+The transistors, resistors and capacitors are joined on metal 3 and metal 4 by a maze router in ``layout/bias.py``, on a grid of 0.8 um over the whole block. Metal 3 runs mostly vertical and metal 4 mostly horizontal. Every bus of a device, the outer heads and taps of each resistor string and every tap strip is a pin, reached from the grid through a via to metal 3 and a short stub. Every shape on metal 3 or 4 that is not on the grid keeps the nodes near it free of other nets, and a MIM plate keeps them 1.2 um away (capm.2b). Sources on a rail drop to the tap strip below in metal 1, and every other connection goes through the router. vss and vdd are routed first.
+
+Ports
+-----
+
+Every port of ``circuits/bias.sp`` is labelled in the top cell, at the grid node of one of its pins. rsrc, ngate, rin, rsink and rdeg are ports only for benches to read, as in the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Layer
+   * - vdd, vss, nsink, ncas, pboost, pcas, ntail, vkeep, vclamp, lpfb, rx, loopa, loopb, refa, refb, rsrc, ngate, rin, rsink, rdeg
+     - metal 3
+
+Area
+----
+
+The block takes 30,633 um2 (185.1 by 165.5 um), against a budget of 20,000 um2. The filters take most of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+   * - MOS gates with their MIMs, eight tiles
+     - 10,457
+   * - xfq under xcq
+     - 4,939
+   * - the other filter resistors, in their column
+     - 3,125
+   * - divider and replica resistors, xrb, xrt, xrcs and xrc
+     - 2,359
+   * - transistors, in five bands
+     - 3,727
+   * - ring, routing channels and space left between the parts
+     - 6,026
+
+The filters alone (18,521 um2) come close to the budget, so the block cannot meet it without smaller filter devices.
+
+Sign-off
+--------
+
+``signoff run signoff/bias.toml`` of 2026-12-21 ended SIGNOFF PASS with the figures below. The row bias_startup runs the block alone, with loopa joined to loopb and refa to refb as in the whole circuit, on the extracted netlist at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - 106 devices and 20 ports match
+   * - Area
+     - 30,633 um2, 185.1 by 165.5 um
+   * - Extracted wiring
+     - 2886 fF in all, most of it on vss and vdd
+   * - Startup ratio (row bias_startup, 0.95 to 1.05)
+     - 0.9999992 to 0.9999998 at the five corners
+   * - Layout fault: one unit of the divider shorted in metal 1
+     - caught by LVS, xd9 to xd14 148 um long in the layout against 177.6 um
+
+bias_startup is the voltage on xrb 30 us after vdd ramps from 0 V over 1 us, over its operating-point value. A ``.nodeset`` on ngate and rsrc keeps the operating point off the state with no current. The limits are those of the whole circuit's startup row, because the reference and its start-up lie wholly in this block. rsrc rests at 89.9 mV at tt, 103.1 mV at ss_hot, 75.7 mV at ss_cold, 79.3 mV at ff_cold and 122.5 mV at ff_hot.

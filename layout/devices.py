@@ -272,18 +272,18 @@ def row_width(d, fingers):
     return sum(n * d["l"] + (n + 1) * SD for _, n in islands(fingers)) + 0.34 * (len(islands(fingers)) - 1)
 
 
-def finger_row(pen, x, y, d, fingers, nets, down, up):
+def finger_row(pen, x, y, d, fingers, nets, down, up, implant="psdm"):
     """A row of the fingers of two devices, one letter of `fingers` each (A or B), in that order.
 
     Two neighbouring fingers of the same device share a diffusion island (source, finger, drain, finger, source); a
     finger alone at an end of the row has its own (source, finger, drain). Islands are 0.34 apart. nets gives each
     letter its (source, drain, gate). Sources and drains run down in m1 to m2 buses below the row, at the levels in
     down; each gate finger has its own contact and runs up in m1 to its bus above the row, at the levels in up.
-    Returns the row's extent in x.
+    implant is "psdm" for a pfet row and "nsdm" for an nfet row. Returns the row's extent in x.
     """
     w, l = fw(d), d["l"]
     x1 = x + row_width(d, fingers)
-    pen.box("psdm", x - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
+    pen.box(implant, x - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
     if d["model"].endswith("lvt"):
         pen.box("lvtn", x - 0.18, y - 0.18, x1 + 0.18, y + w + 0.18)
     pen.box("npc", x, y + w + 0.28, x1, y + w + 0.65)
