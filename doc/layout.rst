@@ -344,7 +344,7 @@ The transistors lie in five bands at the lower left, each over its own tap strip
 
 The divider and the replica's resistors stand in rows to the right of the bands. xfq lies under the plate of xcq above the bands, with xrcs, xrc, xrb and xrt beside it. The other filter resistors form a column right of these, and the eight capacitors of the filters and of the replica loop are stacked at the right edge of the block. A substrate tap ring at vss surrounds the block.
 
-Every current mirror is one row of unit fingers with a dummy finger at each end, drawn by ``finger_row``. The dummies have source, drain and gate on the row's rail, so LVS drops them.
+The unit devices of each current mirror form one row with a dummy finger at each end, drawn by ``finger_row``. The dummies have source, drain and gate on the row's rail, so LVS drops them.
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +374,7 @@ Every current mirror is one row of unit fingers with a dummy finger at each end,
      - 2/2
      - D A B B A D
 
-The smaller copies of the tail mirror (xmnc, xmot, xnq3) follow the xmta row at their own widths. Each device of the error pair and of its load is drawn as two fingers of half its width, which LVS adds up to the schematic's single finger. The replica's devices sit beside the devices that set their gates, so xmsr lies next to xmcs (loopb), xmcr next to xmcd (ncd), xmsp in the row of xmpb (pbd), xc3r and xm3r next to xmpc (pcd) and xmrc next to xmcl (vcd).
+The smaller copies of the tail mirror (xmnc, xmot, xnq3) follow the xmta row at their own widths, and xmpk (1/20) lies beside the refa row. Each device of the error pair and of its load is drawn as two fingers of half its width, which LVS adds up to the schematic's single finger. The replica's devices sit beside the devices that set their gates. xmsr lies next to xmcs (both on loopb), with xmcd and xmcr (ncd and ncas) on either side of the two. xmsp shares the row of xmpb (pbd), xc3r and xm3r follow xmpc (pcd), and the n-well of xmrc lies next to that of xmcl (vcd).
 
 Wells
 -----
@@ -460,7 +460,7 @@ The block takes 30,633 um2 (185.1 by 165.5 um), against a budget of 20,000 um2. 
    * - ring, routing channels and space left between the parts
      - 6,026
 
-The filters alone (18,521 um2) come close to the budget, so the block cannot meet it without smaller filter devices.
+The capacitors and the filter resistors take 18,521 um2 together, close to the budget on their own, so the block cannot meet it without smaller filter devices.
 
 Sign-off
 --------
@@ -481,7 +481,7 @@ Sign-off
    * - Extracted wiring
      - 2886 fF in all, most of it on vss and vdd
    * - Startup ratio (row bias_startup, 0.95 to 1.05)
-     - 0.9999992 to 0.9999998 at the five corners
+     - 0.9999992 (ff_cold) to 0.9999999 (ss_hot) at the five corners
    * - Layout fault: one unit of the divider shorted in metal 1
      - caught by LVS, xd9 to xd14 148 um long in the layout against 177.6 um
 
