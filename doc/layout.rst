@@ -410,32 +410,84 @@ Every resistor is drawn as straight res_high_po units, joined in metal 1 at alte
      - 0.5 by 4610
      - 71 of 0.5 by 64.93, under xcq
 
-The heads add about 1.4 kohm (0.5 %) to each 300 kohm filter and about 48 kohm (1.6 %) to xfq at tt. The dummy units have both heads on vss, or on vdd over the n-well, because a dummy with its heads on a net of their own leaves that net floating and the operating point singular. The units of w = 0.5 stand 0.3 um apart in the filter column and 0.45 um apart under xcq, which Magic and the kit's deck accept.
+xrtb stands at the right end of the filter column with its vss head at the bottom, next to the ring, and its pbs head at the top, level with that of xrt. The heads add about 1.4 kohm (0.5 %) to each 300 kohm filter and about 48 kohm (1.6 %) to xfq at tt. The dummy units have both heads on vss, or on vdd over the n-well, because a dummy with its heads on a net of their own leaves that net floating and the operating point singular. The units of w = 0.5 stand 0.3 um apart in the filter column and 0.45 um apart under xcq, which Magic and the kit's deck accept.
 
 Capacitors
 ----------
 
-Each filter capacitor is a MOS gate (136/8 in eight fingers, 160/8 for xcb) with its MIM centred over it, and xcc of the replica loop is drawn in the same way (72/8 in four fingers under a 31 by 16 um MIM). Drain, source and body of each MOS gate are on the rail, vss for the nfets and vdd for xcp in its n-well, and its gate is the line. The metal 3 plate reaches the rail bus through a tab beyond the capm, because no via2 may lie under it, and the top plate runs out on metal 4 past the plate's left edge to meet the line. xcq (70 by 70 um) lies over xfq, its plate on vdd and its top plate on pcas.
+Each filter capacitor is a MOS gate (136/8 in eight fingers, 160/8 for xcb) with its MIM centred over it, and xcc of the replica loop is drawn in the same way (72/8 in four fingers under a 31 by 16 um MIM). Drain, source and body of each MOS gate are on the rail, vss for the nfets and vdd for xcp in its n-well, and its gate is the line. The metal 3 plate reaches the rail bus through a tab beyond the capm, because no via2 may lie under it, and the top plate runs out on metal 4 past the plate's left edge, where the gate pad comes down to it on metal 3. xcq (70 by 70 um) lies over xfq, its plate on vdd and its top plate on pcas.
 
 LVS keeps the MOS capacitors. With drain, source and body on one net and the gate on another, a MOS gate is not a shorted device, and netgen compares it on both sides, gate included. A copy of the layout with the gate of xcs contacted to ncas failed LVS.
 
 Routes
 ------
 
-The transistors, resistors and capacitors are joined on metal 3 and metal 4 by a maze router in ``layout/bias.py``, on a grid of 0.8 um over the whole block. Metal 3 runs mostly vertical and metal 4 mostly horizontal. Every bus of a device, the outer heads and taps of each resistor string and every tap strip is a pin, reached from the grid through a via to metal 3 and a short stub. Every shape on metal 3 or 4 that is not on the grid keeps the nodes near it free of other nets, and a MIM plate keeps them 1.2 um away (capm.2b). Sources on a rail drop to the tap strip below in metal 1, and every other connection goes through the router. vss and vdd are routed first.
+Every route is drawn explicitly in ``layout/bias.py``, net by net. A line between groups is a metal 4 track at a fixed height with a metal 3 drop from each pin to it, and a line between bands that lie one above the other is a metal 3 riser at a fixed x, with a via at each bus it crosses on its own net. Metal 2 carries the buses of the devices, and metal 1 the rails. Short drops are drawn as wide as their via pads, so that no notch is left between two pads.
+
+The rails are joined in metal 1 where they can be. The tap strips of bands 1 and 2 run up the left edge from the ring, and those of bands 3 to 5 are joined along the left edge in the same way. The strip of band 4 runs on to the n-well strip of the replica's resistors, and the pocket's n-tap ring reaches the strip of band 3 on its right side. The dummies at the ends of the resistor rows tie the rows of each rail together, the heads of the degeneration copy and of xrtb drop straight to the ring, and the strips of the nfet capacitors run out to the ring's right side. The vss pins of band 5, the divider and the loose resistors meet a metal 4 rail at y = 76.4 um, under xcq, which runs down the left edge to the ring on metal 3. xcq's plate takes vdd from band 5 through its tab, and a metal 4 line along the top of the block carries vdd from the plate to xcp, whose two strips meet in metal 1 at its right end.
+
+The tracks in band 1 and just above it carry the lines of the reference, the start-up and the tail mirror, and the lines that leave for the divider, the replica's resistors and the filter column. The tracks at the height of band 2 carry the lines of the error pair, the cascode gate and the replica. Risers cross the bands at these places:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Riser
+     - x (um)
+     - Joins
+   * - ngate
+     - 11.0
+     - the pfet mirror's bus and both buses of the nfet row
+   * - refa
+     - 25.64
+     - xsi's drain and both refa buses of the pfet mirror
+   * - kick
+     - 27.3
+     - xsn and xsi in band 1 and xsp in band 5
+   * - ntd
+     - 29.6
+     - both buses of the tail row and the pfet mirror's bus, which runs out to it on metal 2
+   * - pbd
+     - 34.8
+     - both buses of xmpb and xmsp and the track of the tail row's bus
+   * - oa, loopa
+     - 7.0, 8.6
+     - the error pair and its loads
+   * - ncd, cmir
+     - 17.28, 20.6
+     - xmcd and xmcs and the cmir mirror
+   * - rgate, rin
+     - 33.56, 39.1
+     - xmsp, xd1r and xm1r, and xmcr, xm1r, xmrc's n-well and xmpf
+   * - ctop
+     - 52.85
+     - the pfet mirror's bus, run out on metal 2, and the n-well of xmpf and xmcl
+   * - vcd
+     - 54.6
+     - xmcl and the track of xmnc, beside the bands
+   * - pcas
+     - 73.44
+     - the top plate and the end of xfq, over the right side of xcq, and xc3r
+
+Each output of the filter column runs down on metal 3 over the column from its top head to the height of its capacitor's tab, and on metal 4 to the tab. ncas and vclamp run on down to their tracks to the bands. The inputs of the column come in on their tracks along band 1 and drop to the bottom heads. Other metal 3 keeps 1.2 um from every MIM plate (capm.2b), so no route crosses a plate on metal 3, and metal 4 crosses the plates only as their own covers.
 
 Ports
 -----
 
-Every port of ``circuits/bias.sp`` is labelled in the top cell, at the grid node of one of its pins. rsrc, ngate, rin, rsink and rdeg are ports only for benches to read, as in the schematic.
+Every port of ``circuits/bias.sp`` is labelled in the top cell on one of its routes. rsrc, ngate, rin, rsink and rdeg are ports only for benches to read, as in the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Ports
      - Layer
-   * - vdd, vss, nsink, ncas, pboost, pcas, ntail, vkeep, vclamp, lpfb, rx, loopa, loopb, refa, refb, rsrc, ngate, rin, rsink, rdeg
-     - metal 3
+   * - vdd, vss
+     - metal 1, on the left edge
+   * - refb
+     - metal 2, on its bus
+   * - ngate, refa, rin
+     - metal 3, on their risers
+   * - nsink, ncas, pboost, pcas, ntail, vkeep, vclamp, lpfb, rx, loopa, loopb, rsrc, rsink, rdeg
+     - metal 4, on their tracks, except loopa on its riser (metal 3)
 
 Area
 ----
@@ -465,7 +517,7 @@ The capacitors and the filter resistors take 18,521 um2 together, close to the b
 Sign-off
 --------
 
-``signoff run signoff/bias.toml`` of 2026-12-21 ended SIGNOFF PASS with the figures below. The row bias_startup runs the block alone, with loopa joined to loopb and refa to refb as in the whole circuit, on the extracted netlist at the five corners.
+``signoff run signoff/bias.toml`` of 2026-12-21, run on the routes drawn by hand, ended SIGNOFF PASS with the figures below. The row bias_startup runs the block alone, with loopa joined to loopb and refa to refb as in the whole circuit, on the extracted netlist at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -479,9 +531,9 @@ Sign-off
    * - Area
      - 30,633 um2, 185.1 by 165.5 um
    * - Extracted wiring
-     - 2886 fF in all, most of it on vss and vdd
+     - 2845 fF in all, most of it on vss and vdd
    * - Startup ratio (row bias_startup, 0.95 to 1.05)
-     - 0.9999992 (ff_cold) to 0.9999999 (ss_hot) at the five corners
+     - 0.9999985 (ff_hot) to 0.9999999 (ss_hot) at the five corners
    * - Layout fault: one unit of the divider shorted in metal 1
      - caught by LVS, xd9 to xd14 148 um long in the layout against 177.6 um
 

@@ -569,18 +569,16 @@ PORTS = ["vdd", "vss", "nsink", "ncas", "pboost", "pcas", "ntail", "vkeep", "vcl
          "refa", "refb", "rsrc", "ngate", "rin", "rsink", "rdeg"]
 
 
-def bridge(dr, lower, upper, width=None):
-    """Metal 1 from one pin up to another above it, over the x range they share or over width from its left."""
+def bridge(dr, lower, upper):
+    """Metal 1 from one pin up to another above it, over the x range they share."""
     (a, _, b, top), _ = dr.pins[lower]
     (c, bottom, d, _), _ = dr.pins[upper]
-    x0 = max(a, c)
-    x1 = x0 + width if width else min(b, d)
-    dr.pen.box("m1", x0, top - 0.05, x1, bottom + 0.05)
+    dr.pen.box("m1", max(a, c), top - 0.05, min(b, d), bottom + 0.05)
 
 
 def routes(dr, ring_box):
     pen, at, link, riser = dr.pen, dr.at, dr.link, dr.riser
-    x0, y0, x1, y1 = ring_box
+    x0, y0, x1, _ = ring_box
     ring_y = y0 + TAPW / 2                          # middle of the ring's bottom side
     ring_x = x1 - TAPW / 2                          # and of its right side
 
@@ -645,7 +643,6 @@ def routes(dr, ring_box):
     link(3.38, at("ref.refa", 15.0), at("xsi.d"))
     link(at("xmpk.g")[1], (x, at("xmpk.g")[1], "m3"), at("xmpk.g"))
     link(-1.3, at("ref.rsrc", 4.2), at("xrb.b"))
-    pen.label("m2", "refb", *at("mirror.refb.up")[:2])
 
     # start-up: kick from xsn and xsi up to xsp
     link(6.38, at("xsn.d"), at("xsi.g"), (27.3, 6.38, "m3"))
@@ -653,7 +650,8 @@ def routes(dr, ring_box):
     wire(pen, "m3", [(x, at("xsp.d")[1]), (27.3, at("xsp.d")[1]), (27.3, 6.38)], 0.3)
     via(pen, x, at("xsp.d")[1], "m2", "m3")
 
-    # tail mirror: ntd on a riser through the tail row, the pfet mirror's bus out to it on metal 2
+    # tail mirror: ntd on a riser through the tail row, which the pfet mirror's bus reaches on metal 2, and the
+    # lines of its copies out to the column and the divider
     (_, a, b, top), _ = dr.pins["mirror.ntd"]
     pen.box("m2", b - 0.3, a, 29.75, top)
     riser(29.6, (29.6, at("mirror.ntd")[1], "m2"), at("tail.ntd.up", 29.6), at("tail.ntd", 29.6))
@@ -679,7 +677,6 @@ def routes(dr, ring_box):
     link(19.71, at("pair.rtap.up", 5.4), at("r4.rtap", 60.5))
     riser(7.0, at("pair.oa", 7.0), at("load.oa", 7.0), at("load.oa.up", 7.0))
     riser(8.6, at("pair.loopa", 8.6), at("load.loopa", 8.6))
-    pen.label("m3", "loopa", 8.6, 30.0)
 
     # cascode gate: cdeg and cfoot to their resistors, ncd and cmir up to the pfet mirror, loopb and ncas
     link(10.3, at("xmcs.s"), at("loose.cdeg"))
@@ -736,8 +733,8 @@ def routes(dr, ring_box):
               "refa": ("m3", at("xsi.d")[0], 20.0), "rsrc": ("m4", 10.0, -1.3), "loopa": ("m3", 8.6, 30.0),
               "loopb": ("m4", 50.0, 24.6), "ncas": ("m4", 50.0, 21.0), "rsink": ("m4", 26.0, 12.9),
               "rdeg": ("m4", 40.0, 11.9), "rin": ("m3", 39.1, 40.0), "rx": ("m4", 60.0, 30.38),
-              "pcas": ("m4", 60.0, 55.2), "vclamp": ("m4", 60.0, 71.5), "lpfb": ("m4", 108.0, at("lpfb.tab")[1])}
-    for net in ("ntail", "nsink", "vkeep", "pboost"):
+              "pcas": ("m4", 60.0, 55.2), "vclamp": ("m4", 60.0, 71.5), "refb": ("m2",) + at("mirror.refb.up")[:2]}
+    for net in ("ntail", "nsink", "vkeep", "pboost", "lpfb"):
         labels[net] = ("m4", 108.0, at(net + ".tab")[1])
     for net, (metal, x, y) in labels.items():
         pen.label(metal, net, x, y)
