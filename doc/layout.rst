@@ -328,3 +328,216 @@ Sign-off
      - -9.80 to 8.79 mV at tt, -10.36 to 9.35 mV at ff_hot, the widest of the five corners
    * - Layout fault: one unit of xlp contacted to outn
      - caught by LVS, xlp 3 by 33.8 um and xln 9 by 33.8 um in the layout
+
+Layout of the bias block
+========================
+
+``layout/bias.py`` draws the bias block of ``circuits/bias.sp`` with the drawing functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/bias.gds``. Its device sizes are constants at the top of the script and equal those of the schematic. The block is signed off alone by ``signoff/bias.toml``, and the benches of the whole circuit still read it as a schematic. The wire-load estimates of the schematic (cwr on refa, cwt on ntd and cwl on loopb) are gone, since the extracted netlist carries the wiring.
+
+Floorplan
+---------
+
+The transistors lie in five bands at the lower left, each over its own tap strip. From the bottom they hold:
+
+- the constant-gm reference, the start-up devices, and the tail mirror on ntd with its copies xmnc, xmot and xnq3, the keeper gate's xmkd and the replica's xd2r.
+- the error pair, xnk3, the cascode gate's xmcd and xmcs, and the replica's sink xmsr and cascode xmcr beside the deep n-well of xm1r and xd1r.
+- the pfet mirror on refa and xmpk, in the n-well on vdd.
+- the pfet mirror on cmir, the booster load copy (xmpb with xmsp), and xmpc, xc3r and xm3r, in the same n-well.
+- the error amplifier's load and xsp on vdd, the clamp copy xmrc in its own n-well on rin, and xmpf with xmcl in their own n-well on ctop.
+
+The divider and the replica's resistors stand in rows to the right of the bands. xfq lies under the plate of xcq above the bands, with xrcs, xrc, xrb and xrt beside it. The other filter resistors form a column right of these, and the eight capacitors of the filters and of the replica loop are stacked at the right edge of the block. A substrate tap ring at vss surrounds the block.
+
+The unit devices of each current mirror form one row with a dummy finger at each end, drawn by ``finger_row``. The dummies have source, drain and gate on the row's rail, so LVS drops them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit (um)
+     - Order of the fingers
+   * - xmr1 (R) and xmr2 (S)
+     - 4/2
+     - D S S R S S D
+   * - xmpa (A), xmpt (T), xmp1 (P), xmp2 (Q)
+     - 10/2
+     - D A T P A A Q T A D
+   * - xmcm (M) and xmcp (C)
+     - 10/2
+     - D M C C M M C C M D
+   * - xmta (T) and xmna (N)
+     - 8/0.5
+     - D T N N T D
+   * - xmpb (B) and xmsp (S)
+     - 3.335/0.35
+     - D B S B S B D
+   * - xmoa (A) and xmob (B)
+     - 2/1
+     - D A B B A D
+   * - xmla (A) and xmlb (B)
+     - 2/2
+     - D A B B A D
+
+The smaller copies of the tail mirror (xmnc, xmot, xnq3) follow the xmta row at their own widths, and xmpk (1/20) lies beside the refa row. Each device of the error pair and of its load is drawn as two fingers of half its width, which LVS adds up to the schematic's single finger. The replica's devices sit beside the devices that set their gates. xmsr lies next to xmcs (both on loopb), with xmcd and xmcr (ncd and ncas) on either side of the two. xmsp shares the row of xmpb (pbd), xc3r and xm3r follow xmpc (pcd), and the n-well of xmrc lies next to that of xmcl (vcd).
+
+Wells
+-----
+
+xm1r sits in an isolated p-well tied to rin and xd1r in one tied to rmid, both in one deep n-well with an n-well wall between them, drawn by ``pocket`` as the core draws M1 and xd1. The n-well of the two pfet bands joins the pocket's ring on vdd, because Magic requires 4.5 um from a deep n-well to any other n-well. xmrc has its own n-well tied to rin, and xmpf with xmcl one tied to ctop. The replicas of R1 and Rs lie over an n-well on vdd, as R1 and Rs do in the core.
+
+The capacitors stand each on its own tap strip. The last nfet capacitor (xcb) and xcp also have a strip above their fingers, so that no diffusion lies more than 15 um from a tap of its kind (LU.2 and LU.3).
+
+Resistors
+---------
+
+Every resistor is drawn as straight res_high_po units, joined in metal 1 at alternate heads, and LVS adds up a string of units to the schematic's device. Each unit adds a head, about 345.8 ohm um over its width in the kit's model, so the long filter resistors use few long units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Schematic (um)
+     - Units (um)
+   * - xd1 to xd14, xrd1 to xrd4, xr1r1 to xr1r8, xrs1 to xrs4, xr4r1 to xr4r8
+     - as drawn
+     - one each, with a dummy at each end of every row
+   * - xrb, xrt, xrtb, xrcs, xrc
+     - as drawn
+     - one each, xrcs and xrc side by side between dummies
+   * - xft, xfs, xfc, xfp, xfk, xfl
+     - 0.5 by 461
+     - three of 0.5 by 153.665
+   * - xfb
+     - 0.5 by 380
+     - three of 0.5 by 126.665
+   * - xfq
+     - 0.5 by 4610
+     - 71 of 0.5 by 64.93, under xcq
+
+xrtb stands at the right end of the filter column with its vss head at the bottom, next to the ring, and its pbs head at the top, level with that of xrt. The heads add about 1.4 kohm (0.5 %) to each 300 kohm filter and about 48 kohm (1.6 %) to xfq at tt. The dummy units have both heads on vss, or on vdd over the n-well, because a dummy with its heads on a net of their own leaves that net floating and the operating point singular. The units of w = 0.5 stand 0.3 um apart in the filter column and 0.45 um apart under xcq, which Magic and the kit's deck accept.
+
+Capacitors
+----------
+
+Each filter capacitor is a MOS gate (136/8 in eight fingers, 160/8 for xcb) with its MIM centred over it, and xcc of the replica loop is drawn in the same way (72/8 in four fingers under a 31 by 16 um MIM). Drain, source and body of each MOS gate are on the rail, vss for the nfets and vdd for xcp in its n-well, and its gate is the line. The metal 3 plate reaches the rail bus through a tab beyond the capm, because no via2 may lie under it, and the top plate runs out on metal 4 past the plate's left edge, where the gate pad comes down to it on metal 3. xcq (70 by 70 um) lies over xfq, its plate on vdd and its top plate on pcas.
+
+LVS keeps the MOS capacitors. With drain, source and body on one net and the gate on another, a MOS gate is not a shorted device, and netgen compares it on both sides, gate included. A copy of the layout with the gate of xcs contacted to ncas failed LVS.
+
+Routes
+------
+
+Every route is drawn explicitly in ``layout/bias.py``, net by net. A line between groups is a metal 4 track at a fixed height with a metal 3 drop from each pin to it, and a line between bands that lie one above the other is a metal 3 riser at a fixed x, with a via at each bus it crosses on its own net. Metal 2 carries the buses of the devices, and metal 1 the rails. Short drops are drawn as wide as their via pads, so that no notch is left between two pads.
+
+The rails are joined in metal 1 where they can be. The tap strips of bands 1 and 2 run up the left edge from the ring, and those of bands 3 to 5 are joined along the left edge in the same way. The strip of band 4 runs on to the n-well strip of the replica's resistors, and the pocket's n-tap ring reaches the strip of band 3 on its right side. The dummies at the ends of the resistor rows tie the rows of each rail together, the heads of the degeneration copy and of xrtb drop straight to the ring, and the strips of the nfet capacitors run out to the ring's right side. The vss pins of band 5, the divider and the loose resistors meet a metal 4 rail at y = 76.4 um, under xcq, which runs down the left edge to the ring on metal 3. xcq's plate takes vdd from band 5 through its tab, and a metal 4 line along the top of the block carries vdd from the plate to xcp, whose two strips meet in metal 1 at its right end.
+
+The tracks in band 1 and just above it carry the lines of the reference, the start-up and the tail mirror, and the lines that leave for the divider, the replica's resistors and the filter column. The tracks at the height of band 2 carry the lines of the error pair, the cascode gate and the replica. Risers cross the bands at these places:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Riser
+     - x (um)
+     - Joins
+   * - ngate
+     - 11.0
+     - the pfet mirror's bus and both buses of the nfet row
+   * - refa
+     - 25.64
+     - xsi's drain and both refa buses of the pfet mirror
+   * - kick
+     - 27.3
+     - xsn and xsi in band 1 and xsp in band 5
+   * - ntd
+     - 29.6
+     - both buses of the tail row and the pfet mirror's bus, which runs out to it on metal 2
+   * - pbd
+     - 34.8
+     - both buses of xmpb and xmsp and the track of the tail row's bus
+   * - oa, loopa
+     - 7.0, 8.6
+     - the error pair and its loads
+   * - ncd, cmir
+     - 17.28, 20.6
+     - xmcd and xmcs and the cmir mirror
+   * - rgate, rin
+     - 33.56, 39.1
+     - xmsp, xd1r and xm1r, and xmcr, xm1r, xmrc's n-well and xmpf
+   * - ctop
+     - 52.85
+     - the pfet mirror's bus, run out on metal 2, and the n-well of xmpf and xmcl
+   * - vcd
+     - 54.6
+     - xmcl and the track of xmnc, beside the bands
+   * - pcas
+     - 73.44
+     - the top plate and the end of xfq, over the right side of xcq, and xc3r
+
+Each output of the filter column runs down on metal 3 over the column from its top head to the height of its capacitor's tab, and on metal 4 to the tab. ncas and vclamp run on down to their tracks to the bands. The inputs of the column come in on their tracks along band 1 and drop to the bottom heads. Other metal 3 keeps 1.2 um from every MIM plate (capm.2b), so no route crosses a plate on metal 3, and metal 4 crosses the plates only as their own covers.
+
+Ports
+-----
+
+Every port of ``circuits/bias.sp`` is labelled in the top cell on one of its routes. rsrc, ngate, rin, rsink and rdeg are ports only for benches to read, as in the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Layer
+   * - vdd, vss
+     - metal 1, on the left edge
+   * - refb
+     - metal 2, on its bus
+   * - ngate, refa, rin
+     - metal 3, on their risers
+   * - nsink, ncas, pboost, pcas, ntail, vkeep, vclamp, lpfb, rx, loopa, loopb, rsrc, rsink, rdeg
+     - metal 4, on their tracks, except loopa on its riser (metal 3)
+
+Area
+----
+
+The block takes 30,633 um2 (185.1 by 165.5 um), against a budget of 20,000 um2. The filters take most of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+   * - MOS gates with their MIMs, eight tiles
+     - 10,457
+   * - xfq under xcq
+     - 4,939
+   * - the other filter resistors, in their column
+     - 3,125
+   * - divider and replica resistors, xrb, xrt, xrcs and xrc
+     - 2,359
+   * - transistors, in five bands
+     - 3,727
+   * - ring, routing channels and space left between the parts
+     - 6,026
+
+The capacitors and the filter resistors take 18,521 um2 together, close to the budget on their own, so the block cannot meet it without smaller filter devices.
+
+Sign-off
+--------
+
+``signoff run signoff/bias.toml`` of 2026-12-21, run on the routes drawn by hand, ended SIGNOFF PASS with the figures below. The row bias_startup runs the block alone, with loopa joined to loopb and refa to refb as in the whole circuit, on the extracted netlist at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - 106 devices and 20 ports match
+   * - Area
+     - 30,633 um2, 185.1 by 165.5 um
+   * - Extracted wiring
+     - 2845 fF in all, most of it on vss and vdd
+   * - Startup ratio (row bias_startup, 0.95 to 1.05)
+     - 0.9999985 (ff_hot) to 0.9999999 (ss_hot) at the five corners
+   * - Layout fault: one unit of the divider shorted in metal 1
+     - caught by LVS, xd9 to xd14 148 um long in the layout against 177.6 um
+
+bias_startup is the voltage on xrb 30 us after vdd ramps from 0 V over 1 us, over its operating-point value. A ``.nodeset`` on ngate and rsrc keeps the operating point off the state with no current. The limits are those of the whole circuit's startup row, because the reference and its start-up lie wholly in this block. rsrc rests at 89.9 mV at tt, 103.1 mV at ss_hot, 75.7 mV at ss_cold, 79.3 mV at ff_cold and 122.5 mV at ff_hot.
