@@ -90,10 +90,10 @@ xr4r8 r4n7 vss vss sky130_fd_pr__res_high_po w=2 l=6.77
 
 * error amplifier: 7/8 of the replica sum against 8/14 of vdd, so sum rests at 32/49 of vdd
 xmot otail ntd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA tail, which sets the loop's crossover
-xmoa oa d8 otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nfet pair, inputs near 0.57 vdd
-xmob loopa rtap otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmla oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long mirror for a low offset
-xmlb loopa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoa oa d8 otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; nfet pair, inputs near 0.57 vdd
+xmob loopa rtap otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+xmla oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; long mirror for a low offset
+xmlb loopa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
 xcc vss loopb vss vss sky130_fd_pr__nfet_01v8 w=72 l=8 nf=4 ad=13.05 as=13.05 pd=91.45 ps=91.45 ; 5 pF with its mim, dominant pole of the replica loop
 xccm loopb vss sky130_fd_pr__cap_mim_m3_1 w=31 l=16
 
