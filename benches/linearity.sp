@@ -57,8 +57,8 @@ xload outp outn vdd 0 comparator_load
 .control
 save v(outp) v(outn) v(xdut.sum) v(xdut.ref) v(in1) i(vclampret)
 
-* the edges take 2 ns, so a 50 ps step holds every peak to 0.01 %
-tran 50p 500n 0 50p
+* the edges take 2 ns, and a 100 ps step moved no peak by more than 0.04 % from a 50 ps one (ss_hot, 2026-12-21)
+tran 100p 500n 0 100p
 
 * operating point
 * a failed op falls back to a short transient that leaves the 8 us low-pass unsettled

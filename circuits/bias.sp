@@ -94,7 +94,7 @@ xmoa oa d8 otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.87 as=0.87 pd
 xmob loopa rtap otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
 xmla oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; long mirror for a low offset
 xmlb loopa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-xcc vss loopb vss vss sky130_fd_pr__nfet_01v8 w=72 l=8 nf=4 ad=13.05 as=13.05 pd=91.45 ps=91.45 ; 5 pF with its mim, dominant pole of the replica loop
+xcc vss loopb vss vss sky130_fd_pr__nfet_01v8 w=36 l=16.36 nf=2 ad=7.83 as=7.83 pd=54.87 ps=54.87 ; 5 pF with its mim, dominant pole of the replica loop
 xccm loopb vss sky130_fd_pr__cap_mim_m3_1 w=31 l=16
 
 * keeper gate: 6/14 of vdd plus the vgs of a keeper copy
@@ -117,34 +117,35 @@ xnk3 pcd ncas pck vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 xmpc pcd pcd pbs vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 ; cascode copy at its density
 
 * filters, 300 kohm and about 10 pF for 53 kHz, on every line that leaves the block
-* each capacitor is a mos gate with a mim stacked over it; every line sits past the gate's threshold at every corner,
+* each capacitor is a mos gate with a mim stacked over it, in long fingers, because the whole circuit simulates every
+* finger as a device of its own; every line sits past the gate's threshold at every corner,
 * where the gate gives 6.5 to 7.3 fF/um2 at ss_cold, so the filters stay within 10 % of 10 pF
 * ntail and vclamp sit only 0.5 to 0.75 V over vss, so their gates are lvt
 xft ntd ntail vss sky130_fd_pr__res_high_po w=0.5 l=461
-xct vss ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xct vss ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=68 l=16.36 nf=4 ad=12.3 as=12.3 pd=86.45 ps=86.45
 xctm ntail vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfs loopb nsink vss sky130_fd_pr__res_high_po w=0.5 l=461
-xcs vss nsink vss vss sky130_fd_pr__nfet_01v8 w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xcs vss nsink vss vss sky130_fd_pr__nfet_01v8 w=68 l=16.36 nf=4 ad=12.3 as=12.3 pd=86.45 ps=86.45
 xcsm nsink vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfc ncd ncas vss sky130_fd_pr__res_high_po w=0.5 l=461
-xcf vss ncas vss vss sky130_fd_pr__nfet_01v8 w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xcf vss ncas vss vss sky130_fd_pr__nfet_01v8 w=68 l=16.36 nf=4 ad=12.3 as=12.3 pd=86.45 ps=86.45
 xcfm ncas vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfp pbd pboost vss sky130_fd_pr__res_high_po w=0.5 l=461
-xcp vdd pboost vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xcp vdd pboost vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=16.36 nf=4 ad=12.3 as=12.3 pd=86.45 ps=86.45
 xcpm pboost vdd sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfq pcd pcas vss sky130_fd_pr__res_high_po w=0.5 l=4610 ; 3 mohm: the 0.15 of vdd that m3 is given follows vdd, and must not reach pcas above 5 khz
 xcq pcas vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, drawn over its own resistor, which is as large
 xfk vkd vkeep vss sky130_fd_pr__res_high_po w=0.5 l=461
-xck vss vkeep vss vss sky130_fd_pr__nfet_01v8 w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xck vss vkeep vss vss sky130_fd_pr__nfet_01v8 w=68 l=16.36 nf=4 ad=12.3 as=12.3 pd=86.45 ps=86.45
 xckm vkeep vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 xfl vcd vclamp vss sky130_fd_pr__res_high_po w=0.5 l=461
-xcl vss vclamp vss vss sky130_fd_pr__nfet_01v8_lvt w=136 l=8 nf=8 ad=22.2 as=22.2 pd=155.6 ps=155.6
+xcl vss vclamp vss vss sky130_fd_pr__nfet_01v8_lvt w=68 l=16.36 nf=4 ad=12.3 as=12.3 pd=86.45 ps=86.45
 xclm vclamp vss sky130_fd_pr__cap_mim_m3_1 w=64 l=16
 
 * bottom plate of the low-pass
 * the loop holds sum at 32/49 of vdd, so up to its own bandwidth sum carries that share of a ripple on vdd through
 * the nsink filter; the low-pass cap sees 9/14 through a matched filter, so the balun does not
 xfb d9 lpfb vss sky130_fd_pr__res_high_po w=0.5 l=380 ; 250 kohm, set in the psrr bench so that this node, with the low-pass cap on it, follows as nsink does
-xcb vss lpfb vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6 ; 12 pF with its mim
+xcb vss lpfb vss vss sky130_fd_pr__nfet_01v8 w=80 l=16.36 nf=4 ad=14.5 as=14.5 pd=101.45 ps=101.45 ; 12 pF with its mim
 xcbm lpfb vss sky130_fd_pr__cap_mim_m3_1 w=64 l=19
 .ends bias

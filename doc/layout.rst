@@ -86,11 +86,11 @@ Layout of the clamp and the second combiner
 Clamp
 -----
 
-The clamp pfet (1000/0.18) is one row of 40 fingers of 25 um. Every finger is a device of its own in the extracted netlist, and the whole circuit simulates four clamps, so the fingers are long and few. Its n-well holds an n-tap ring on the input, so the body is the input, and a p-tap ring on vss surrounds the well. The drain is the clamp's return (ret), which the top takes to a port of its own, and only the ring touches the substrate, because two nets that both tap it are one net to the extraction. The sources face the bottom edge and the drains the top edge, past the gate bar. vclamp leaves the gate pad on metal 3.
+The clamp pfet (1000/0.18) is one row of 20 fingers of 50 um. Every finger is a device of its own in the extracted netlist, and the whole circuit simulates four clamps, so the fingers are long and few. Its n-well holds an n-tap ring on the input, so the body is the input, and a p-tap ring on vss surrounds the well. The drain is the clamp's return (ret), which the top takes to a port of its own, and only the ring touches the substrate, because two nets that both tap it are one net to the extraction. The sources face the bottom edge and the drains the top edge, past the gate bar. vclamp leaves the gate pad on metal 3.
 
-The clamp must carry a 20 mA pulse, so both buses are sized for it at 1 mA for each um of metal 1 or metal 2 width. Two metal 2 sheets lie over the row. The in sheet covers the lower half of the fingers and runs out past the bottom edge, and the ret sheet covers the upper half, the gate bar and the n-tap ring up to the edge of the n-well. Each source and drain stripe reaches its sheet through a column of via1 along its own half. The current crosses each sheet over the row's full 22 um.
+The clamp must carry a 20 mA pulse, so both buses are sized for it at 1 mA for each um of metal 1 or metal 2 width. Two metal 2 sheets lie over the row. The in sheet covers the lower half of the fingers and runs out past the bottom edge, and the ret sheet covers the upper half, the gate bar and the n-tap ring up to the edge of the n-well. Each source and drain stripe reaches its sheet through a column of via1 along its own half. The current crosses each sheet over the row's full 11 um.
 
-The block takes 754 um2, against 400 um2 planned. The diffusion of the row alone is about 550 um2 with the 0.36 um stripes of ``layout/devices.py``, so 1000 um of gate at l = 0.18 does not fit in 400 um2.
+The block takes 817 um2, against 400 um2 planned. The diffusion of the row alone is about 560 um2 with the 0.36 um stripes of ``layout/devices.py``, so 1000 um of gate at l = 0.18 does not fit in 400 um2.
 
 Extraction adds 327 fF of wiring, most of it from in to the return and to the substrate (the n-well over the substrate, the metal 2 sheets over the stripes of the other net, and the interleaved stripes themselves). ``signoff/clamp.toml`` extracts the clamp with wire resistance (``parasitics = "rc"``), so its row sees the drop of the pulse current in the metal. ``signoff/tica.toml`` takes it with capacitance only, because the 2,468 resistors of each clamp made a bench of the whole circuit run more than ten times as long.
 
@@ -129,7 +129,7 @@ Ports
 Sign-off
 --------
 
-``signoff run signoff/clamp.toml`` (the clamp in 40 fingers) and ``signoff run signoff/comb2.toml`` of 2026-12-21 both ended SIGNOFF PASS. DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the layout fault passed in each, and each row was met at all five corners on the extracted netlist.
+``signoff run signoff/clamp.toml`` (the clamp in 20 fingers) and ``signoff run signoff/comb2.toml`` of 2026-12-21 both ended SIGNOFF PASS. DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the layout fault passed in each, and each row was met at all five corners on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +143,11 @@ Sign-off
      - ff_hot
    * - clamp_current (mA)
      - at least 20
-     - 64.9
-     - 57.2
-     - 41.8
-     - 73.6
-     - 92.6
+     - 62.6
+     - 55.5
+     - 40.5
+     - 70.6
+     - 89.1
    * - keeper_rest (%)
      - at most 0.2
      - 7.7e-6
@@ -332,7 +332,7 @@ Sign-off
 Layout of the bias block
 ========================
 
-``layout/bias.py`` draws the bias block of ``circuits/bias.sp`` with the drawing functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/bias.gds``. Its device sizes are constants at the top of the script and equal those of the schematic. The block is signed off alone by ``signoff/bias.toml``, and the benches of the whole circuit still read it as a schematic. The wire-load estimates of the schematic (cwr on refa, cwt on ntd and cwl on loopb) are gone, since the extracted netlist carries the wiring.
+``layout/bias.py`` draws the bias block of ``circuits/bias.sp`` with the drawing functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/bias.gds``. Its device sizes are constants at the top of the script and equal those of the schematic. The block is signed off alone by ``signoff/bias.toml``, and ``signoff/tica.toml`` lists its layout for the rows of the whole circuit. The wire-load estimates of the schematic (cwr on refa, cwt on ntd and cwl on loopb) are gone, since the extracted netlist carries the wiring.
 
 Floorplan
 ---------
@@ -377,7 +377,7 @@ The unit devices of each current mirror form one row with a dummy finger at each
      - 2/2
      - D A B B A D
 
-The smaller copies of the tail mirror (xmnc, xmot, xnq3) follow the xmta row at their own widths, and xmpk (1/20) lies beside the refa row. Each device of the error pair and of its load is drawn as two fingers of half its width, which LVS adds up to the schematic's single finger. The replica's devices sit beside the devices that set their gates. xmsr lies next to xmcs (both on loopb), with xmcd and xmcr (ncd and ncas) on either side of the two. xmsp shares the row of xmpb (pbd), xc3r and xm3r follow xmpc (pcd), and the n-well of xmrc lies next to that of xmcl (vcd).
+The smaller copies of the tail mirror (xmnc, xmot, xnq3) follow the xmta row at their own widths, and xmpk (1/20) lies beside the refa row. Each device of the error pair and of its load is drawn as two fingers of half its width, as the schematic has it, because A and B share a centroid only in two fingers each. The replica's devices sit beside the devices that set their gates. xmsr lies next to xmcs (both on loopb), with xmcd and xmcr (ncd and ncas) on either side of the two. xmsp shares the row of xmpb (pbd), xc3r and xm3r follow xmpc (pcd), and the n-well of xmrc lies next to that of xmcl (vcd).
 
 Wells
 -----

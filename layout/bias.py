@@ -436,11 +436,11 @@ def loose_resistors(dr, x, y):
 
 
 # filters: each capacitor a mos gate with a mim over it
-GATE_CAP = dict(model="nfet", w=136, l=8, nf=8)          # xcs, xcf, xck
-GATE_CAP_LVT = dict(model="nfet_lvt", w=136, l=8, nf=8)  # xct, xcl
-GATE_CAP_P = dict(model="pfet", w=136, l=8, nf=8)        # xcp, in an n-well on vdd
-LPFB_CAP = dict(model="nfet", w=160, l=8, nf=8)          # xcb
-LOOP_CAP = dict(model="nfet", w=72, l=8, nf=4)           # xcc
+GATE_CAP = dict(model="nfet", w=68, l=16.36, nf=4)          # xcs, xcf, xck
+GATE_CAP_LVT = dict(model="nfet_lvt", w=68, l=16.36, nf=4)  # xct, xcl
+GATE_CAP_P = dict(model="pfet", w=68, l=16.36, nf=4)        # xcp, in an n-well on vdd
+LPFB_CAP = dict(model="nfet", w=80, l=16.36, nf=4)          # xcb
+LOOP_CAP = dict(model="nfet", w=36, l=16.36, nf=2)           # xcc
 MIM = dict(w=64, l=16)                                   # xctm and the others
 LPFB_MIM = dict(w=64, l=19)                              # xcbm
 LOOP_MIM = dict(w=31, l=16)                              # xccm

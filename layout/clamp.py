@@ -6,7 +6,7 @@ import klayout.db as db
 
 from devices import *   # noqa: F401,F403  the drawing functions
 
-MC = dict(model="pfet", w=1000, l=0.18, nf=40)   # xmc of clamp.sp, w over all nf fingers
+MC = dict(model="pfet", w=1000, l=0.18, nf=20)   # xmc of clamp.sp, w over all nf fingers
 VIA1_PITCH = 0.32
 
 
@@ -14,9 +14,9 @@ def draw_clamp(layout):
     top = layout.create_cell("clamp")
     pen = Pen(layout, top)
 
-    # one row of 40 fingers, sources (in) down and drains (ret) up past the gate bar
-    # 40 and not more, because the whole circuit simulates every finger of the four clamps as a device of its own,
-    # and the row is still 22 um wide, as much metal 2 as 20 mA needs across it
+    # one row of 20 fingers, sources (in) down and drains (ret) up past the gate bar
+    # few and long, because the whole circuit simulates every finger of the four clamps as a device of its own; the
+    # clamp's own row judges its current with the drop in the 11 um of metal 2 across the row
     m = mos(pen, 0, 0, MC, gate="left", s="b", dr="t")
     W, w = mos_width(MC), fw(MC)
 

@@ -1,7 +1,7 @@
 Drawing the leaves
 ==================
 
-The clamp, the second combiner, the low-pass, the restorer and the balun were drawn after the core, with the
+The clamp, the second combiner, the low-pass, the restorer, the balun and the bias block were drawn after the core, with the
 functions of ``layout/devices.py``. The failures below were met on the way to SIGNOFF PASS in each leaf's own
 configuration (runs of 2026-12-21).
 
@@ -52,6 +52,22 @@ Balun
 - The tail's metal 1 strap was 0.22 um from a dummy's wide metal 1 (m1.3ab). The tail leaves the strap on metal 2.
 - Series units of the loads and the degeneration would have added their heads' resistance (about 4 and 8 %). Each
   is two units in parallel at the schematic's length instead, which LVS adds back to the schematic's width.
+
+Bias block
+----------
+
+- The first layout made most of its connections with a maze router in the script, which the layout plan does not
+  allow. Every route is now drawn by hand on fixed metal 3 risers and metal 4 tracks, with the same placement.
+- The deep n-well of the replica's p-wells sat 0.2 um short of the 4.5 um that Magic asks between a deep n-well and
+  another n-well (nwell.7). The pfet bands' n-well now overlaps the pocket's ring and merges with it.
+- An n-well sat too near the resistor block's n-well, and two resistor rows too near each other (rpm.2). The gap is
+  wider, and the pair is one row.
+- The far ends of the fingers of two filter capacitors lay more than 15 um from a tap of their kind (LU.2 and LU.3).
+  Each has a second tap strip above its fingers.
+- With the dummy resistors left floating, the extracted block had no operating point. They are tied to vss or vdd.
+- Short metal 3 drops left notches under 0.3 um between two via pads of one net (m3.2), and a metal 1 bar ran
+  0.03 um beside the pocket's ring (m1.2). Short drops are drawn as wide as the pads, and the bar lies over the
+  ring's wall.
 
 Whole circuit
 -------------

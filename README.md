@@ -18,7 +18,7 @@ A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the pho
 
 `doc/datasheet.rst` is the datasheet: ports, operating conditions, every characteristic with its source and run, the clamp threshold, the bandwidth gained by combining, the channel model, the walk error and the main curves.
 
-The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py`, with the drawing functions of `layout/devices.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The restorer, the clamp, the second combiner, the low-pass and the balun are drawn as leaves in the same way (`layout/restore.py`, `clamp.py`, `comb2.py`, `lpf.py` and `balun.py`), each with its own configuration in `signoff/` (DRC, LVS and one row on the block alone), and the rows of the whole circuit simulate their extracted netlists too. The bias block stays schematic, and the leaves are not yet assembled into one drawn top. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
+The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py`, with the drawing functions of `layout/devices.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The restorer, the clamp, the second combiner, the low-pass, the balun and the bias block are drawn as leaves in the same way (`layout/restore.py`, `clamp.py`, `comb2.py`, `lpf.py`, `balun.py` and `bias.py`), each with its own configuration in `signoff/` (DRC, LVS and one row on the block alone), and the rows of the whole circuit simulate their extracted netlists too. The leaves are not yet assembled into one drawn top, and the routes between them are still estimates in `tica.sp`. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
 
 ![The drawn core](doc/core.png)
 
@@ -30,10 +30,11 @@ Each drawn leaf is judged alone by its own configuration, in runs of 2026-12-21 
 |---|---|---|---|
 | core | `signoff/core.toml` | 8,484 | core_bw 222.3 MHz at ss_hot, at least 220 |
 | restore | `signoff/restore.toml` | 607 | restore_offset 0.89 % at ff_hot, within 0 to 1 % |
-| clamp | `signoff/clamp.toml` | 754 | clamp_current 41.8 mA at ss_cold, at least 20 |
+| clamp | `signoff/clamp.toml` | 817 | clamp_current 40.5 mA at ss_cold, at least 20 |
 | comb2 | `signoff/comb2.toml` | 320 | keeper_rest 0.0003 % at ff_hot, at most 0.2 % |
 | lpf | `signoff/lpf.toml` | 4,435 | lpf_corner 26.1 kHz at ss_cold, at most 100 |
 | balun | `signoff/balun.toml` | 2,395 | balun_offset -9.8 to 8.8 mV at tt (3 sigma of 30 samples), within 15 |
+| bias | `signoff/bias.toml` | 30,633 | bias_startup 1.000 at every corner, within 0.95 to 1.05 |
 
 ## Ports
 
