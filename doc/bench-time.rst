@@ -216,3 +216,27 @@ The benches added with the ambient light rows were not timed with ``tools/bench_
 before the restorers were placed: ac_ambient 35.0 s, func_ambient 51.0 s, ambient_step 43.7 s and burst 49.6 s.
 At ss_hot they took 40.9, 53.0, 44.4 and 51.0 s. The levels bench now also runs 30 mismatch samples at tt and at
 ss_cold for the x level rows under mismatch.
+
+With every leaf drawn
+---------------------
+
+Once the clamps, the restorers, the second combiner, the low-pass, the balun and the bias block were drawn and
+listed in ``signoff/tica.toml``, every bench simulates all of them extracted. Each finger is a device of its own
+in an extracted netlist, so the whole circuit grew from about 620 transistors to about 810, and the spec check of
+``signoff run signoff/tica.toml`` (2026-12-21, started 18:44, 8 cores) took 1590 s. The largest shares, summed over
+the runs of each bench as wall time from the start of a run's folder to its last log, on a machine running eight
+simulations at once, were the model 2368 s, ac with its 30 samples 1470 s, levels with its 60 samples 1139 s,
+linearity 1114 s and offset 840 s.
+
+The following changes were made for it. Each keeps the bench's checks and limits.
+
+- The clamp is drawn in 20 fingers of 50 um (40 devices for the four clamps, against 400 in the first layout of
+  100 fingers), and the bias block's mos capacitors in fingers of 16.36 um (36 devices fewer).
+- The linearity bench runs at a 100 ps step. At ss_hot, on the netlists of that run, no peak moved by more than
+  0.04 % from the 50 ps step, and the run took 89 s in place of 142 s.
+- The model's pulse deck runs at a 250 ps step. At ss_hot no peak moved by more than 0.12 % from the 100 ps step,
+  and the deck took 103 s in place of 162 s.
+
+The low-pass resistor's own capacitance hands part of each pulse to ref over some tens of nanoseconds, so the
+func, linearity and model pulse benches space their pulses 45, 40 and 45 ns apart (25 ns before), which makes
+those three dearer.

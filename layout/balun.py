@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-import os
-import sys
-
 import klayout.db as db
 
 from devices import *   # noqa: F401,F403  the drawing functions
@@ -43,23 +40,6 @@ class NfetPen(Pen):
 
     def box(self, layer, x0, y0, x1, y1):
         super().box("nsdm" if layer == "psdm" else layer, x0, y0, x1, y1)
-
-
-def dummy(pen, x, y, d):
-    """A dummy finger on its own island, as a one-finger island of finger_row, with its source, drain and gate
-    joined in metal 1 over the island. The caller draws the implants. Returns the metal 1 box."""
-    w, l = fw(d), d["l"]
-    pen.box("diff", x, y, x + l + 2 * SD, y + w)
-    pen.box("poly", x + SD, y - 0.13, x + SD + l, y + w + 0.63)
-    c = x + SD + l / 2
-    pen.box("licon", c - 0.085, y + w + 0.38, c + 0.085, y + w + 0.55)
-    pen.box("li", c - 0.165, y + w + 0.3, c + 0.165, y + w + 0.63)
-    pen.box("mcon", c - 0.085, y + w + 0.38, c + 0.085, y + w + 0.55)
-    for s in (x + SD / 2, x + 1.5 * SD + l):
-        stripe(pen, s, y, w)
-    plate = (x + 0.05, y, x + l + 2 * SD - 0.05, y + w + 0.63)
-    pen.box("m1", *plate)
-    return plate
 
 
 def draw_balun(layout):
@@ -152,13 +132,7 @@ def draw_balun(layout):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/balun.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_balun(layout)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
-    print(f"wrote {out}")
+    write_gds(draw_balun, "balun")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-import os
-import sys
-
-import klayout.db as db
-
 from devices import *   # noqa: F401,F403  the drawing functions
 
 # device sizes of bias.sp, w over all nf fingers; rows of unit devices give the w of one unit
@@ -30,23 +25,6 @@ MPC = dict(model="pfet", w=1.4, l=0.35, nf=1)        # xmpc
 PAIR = dict(model="nfet_lvt", w=2, l=1, nf=1)        # finger of xmoa and xmob (two each)
 LOAD = dict(model="pfet_lvt", w=2, l=2, nf=1)        # finger of xmla and xmlb (two each)
 FOLLOW = dict(model="pfet", w=1, l=0.15, nf=1)       # xmpf, xmcl, in their own n-well on ctop
-
-
-def dummy(pen, x, y, d):
-    """A dummy finger on its own island, as a one-finger island of finger_row, with its source, drain and gate
-    joined in metal 1 over the island. The caller draws the implants. Returns the metal 1 box."""
-    w, l = fw(d), d["l"]
-    pen.box("diff", x, y, x + l + 2 * SD, y + w)
-    pen.box("poly", x + SD, y - 0.13, x + SD + l, y + w + 0.63)
-    c = x + SD + l / 2
-    pen.box("licon", c - 0.085, y + w + 0.38, c + 0.085, y + w + 0.55)
-    pen.box("li", c - 0.165, y + w + 0.3, c + 0.165, y + w + 0.63)
-    pen.box("mcon", c - 0.085, y + w + 0.38, c + 0.085, y + w + 0.55)
-    for s in (x + SD / 2, x + 1.5 * SD + l):
-        stripe(pen, s, y, w)
-    plate = (x + 0.05, y, x + l + 2 * SD - 0.05, y + w + 0.63)
-    pen.box("m1", *plate)
-    return plate
 
 
 def stripes(x, d, fingers):
@@ -773,13 +751,7 @@ def draw_bias(layout):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_bias(layout)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
-    print(f"wrote {out}")
+    write_gds(draw_bias, "bias")
 
 
 if __name__ == "__main__":

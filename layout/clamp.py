@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-import os
-import sys
-
-import klayout.db as db
-
 from devices import *   # noqa: F401,F403  the drawing functions
 
 MC = dict(model="pfet", w=1000, l=0.18, nf=20)   # xmc of clamp.sp, w over all nf fingers
@@ -53,13 +48,7 @@ def draw_clamp(layout):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/clamp.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_clamp(layout)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
-    print(f"wrote {out}")
+    write_gds(draw_clamp, "clamp")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-import os
-import sys
-
 import klayout.db as db
 
 from devices import *   # noqa: F401,F403  the drawing functions
@@ -68,13 +65,7 @@ def draw_comb2(layout):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/comb2.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_comb2(layout)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
-    print(f"wrote {out}")
+    write_gds(draw_comb2, "comb2")
 
 
 if __name__ == "__main__":

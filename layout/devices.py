@@ -1,5 +1,8 @@
 """Drawing functions for the sky130 leaves: MOS with fingers, res_high_po units, MIM and MOS capacitors, taps,
 rings, vias and wires. Each leaf's script (layout/core.py and the others) holds only its placement and routes."""
+import os
+import sys
+
 import klayout.db as db
 
 
@@ -327,3 +330,30 @@ def moscap(pen, x, y, d, gate="left"):
     """A MOS capacitor: mos() with its sources and drains joined on one m2 bus below the diffusion, which goes to the
     rail that the line is referred to (vss for an nfet, vdd for a pfet in its n-well); the gate is the line."""
     return mos(pen, x, y, d, gate=gate, s="b", dr="b")
+
+def dummy(pen, x, y, d):
+    """A dummy finger on its own island, as a one-finger island of finger_row, with its source, drain and gate
+    joined in metal 1 over the island. The caller draws the implants. Returns the metal 1 box."""
+    w, l = fw(d), d["l"]
+    pen.box("diff", x, y, x + l + 2 * SD, y + w)
+    pen.box("poly", x + SD, y - 0.13, x + SD + l, y + w + 0.63)
+    c = x + SD + l / 2
+    pen.box("licon", c - 0.085, y + w + 0.38, c + 0.085, y + w + 0.55)
+    pen.box("li", c - 0.165, y + w + 0.3, c + 0.165, y + w + 0.63)
+    pen.box("mcon", c - 0.085, y + w + 0.38, c + 0.085, y + w + 0.55)
+    for s in (x + SD / 2, x + 1.5 * SD + l):
+        stripe(pen, s, y, w)
+    plate = (x + 0.05, y, x + l + 2 * SD - 0.05, y + w + 0.63)
+    pen.box("m1", *plate)
+    return plate
+
+
+def write_gds(draw, name):
+    """Draw one leaf with draw(layout) and write it to the path on the command line, or build/gds/NAME.gds."""
+    out = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{name}.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    layout.write(out)
+    print(f"wrote {out}")

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-import os
-import sys
-
-import klayout.db as db
-
 from devices import *   # noqa: F401,F403  the drawing functions
 
 # device sizes of lpf.sp
@@ -57,13 +52,7 @@ def draw_lpf(layout):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lpf.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_lpf(layout)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
-    print(f"wrote {out}")
+    write_gds(draw_lpf, "lpf")
 
 
 if __name__ == "__main__":

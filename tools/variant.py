@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from crossings import LOGS, read_figures
@@ -24,7 +25,7 @@ def copy_project(target):
 
 def simulate(tree, bench, corners, out, extracted=False):
     """{corner: [(name, value)]} of one bench, or None for a corner whose run crashed or printed nothing."""
-    # the schematic is used in both trees unless asked, because a patch of the core would miss an extracted one
+    # the schematics are used in both trees unless asked, because a patch of a drawn leaf would miss its extracted netlist
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0", "-j", str(JOBS), "--out", str(out)]
     if not extracted:
         command.append("--schematic")
@@ -64,7 +65,7 @@ def main(argv):
     parser.add_argument("figures", help="figures to compare, with commas between them")
     parser.add_argument("--corners", default="tt")
     parser.add_argument("--extracted", action="store_true",
-                        help="both trees on the drawn core; only for patches that leave the core's circuits alone")
+                        help="both trees on the drawn leaves; only for patches that leave the drawn circuits alone")
     args = parser.parse_args(argv)
 
     patches = [(ROOT / path).resolve() for path in args.patch.split(",")]
@@ -80,12 +81,16 @@ def main(argv):
             print(f"error: {path} does not apply to the work tree\n{applied.stdout}{applied.stderr}", file=sys.stderr)
             return 1
     if args.extracted:
-        gds = ROOT / "build/gds/core.gds"
-        if not gds.is_file():
-            print("error: --extracted needs build/gds/core.gds (make gds)", file=sys.stderr)
+        leaves = [cell["name"] for cell in tomllib.loads((ROOT / "signoff/tica.toml").read_text()).get("cell", [])
+                  if cell.get("layout")]
+        missing = [leaf for leaf in leaves if not (ROOT / f"build/gds/{leaf}.gds").is_file()]
+        if not leaves or missing:
+            print(f"error: --extracted needs the GDS of {', '.join(missing) or 'the drawn leaves'} (make gds)",
+                  file=sys.stderr)
             return 1
         (copy / "build/gds").mkdir(parents=True, exist_ok=True)
-        shutil.copy(gds, copy / "build/gds/core.gds")
+        for leaf in leaves:
+            shutil.copy(ROOT / f"build/gds/{leaf}.gds", copy / f"build/gds/{leaf}.gds")
 
     clean = simulate(ROOT, args.bench, corners, VARIANTS / f"{name}{suffix}.clean", args.extracted)
     variant = simulate(copy, args.bench, corners, Path("build/signoff/variant"), args.extracted)

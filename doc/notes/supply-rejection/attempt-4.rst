@@ -191,3 +191,8 @@ The rows that were missed before stay missed, each a little closer to its limit.
 Why it fell short
 -----------------
 After the change ``make psrr-paths`` (2026-12-21, schematics) gives +0.4, +1.8, +8.4, -0.7 and -3.0 dB for the input stages' supply alone and -0.4, -0.8, -0.1, -0.5 and -4.2 dB above 100 MHz for the first combiners' supply alone, at tt, ss_hot, ss_cold, ff_cold and ff_hot. With cells of 0.02 pF the input stages' part falls to -8.1, -6.7, +0.5, -9.3 and -11.7 dB, so what is left of it goes through the cells. At tt, ss_hot and ff_cold the second path, x against M3's source, is now as large: with cells of 0.02 pF the whole gives +1.5, +0.9 and +0.5 dB there on the schematics and +2.1, +1.8 and +1.1 dB on the extracted core, so the two paths cancel in part. At ss_cold the input still moves 0.08 V/V with vdd from dc to 300 MHz, nearly as before, because that part of the ripple is conducted and not coupled. The booster source sits at its saturation edge there, so its current follows its source-drain voltage, and M1, with little room of its own, lets the input follow x. The cells turn that ripple into current as before, and ss_cold stays 30 dB above the row. The drawn core adds 22 fF from each boost node to vdd, which the schematic does not carry. In a copy of the extracted deck with those capacitors set to zero by hand the figure falls from -3.4 to -10.5 dB at tt, while at ss_cold it moves by 0.2 dB. ff_hot keeps -14.0 and -13.5 dB at 1 and 10 MHz on the extracted core, which does not come through the cells and which no change here touches.
+
+The supply-path patches of ``make psrr-paths`` (``benches/variants/psrr_ripple_*.patch``) were made against commit
+60fedd4. The bias filters have since become mos gates with a mim over each, and the lines that the patches move to
+their own supplies changed with them, so the patches no longer apply and ``make psrr-paths`` stops with "does not
+apply" until they are made again on the present filters.

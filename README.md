@@ -162,7 +162,7 @@ The following targets are not part of `make test`.
 | `make psrr-paths` | psrr_db, its frequency and the first input's ripple at every corner with the ripple on one group of supply branches at a time, each with the cells as drawn and at 0.02 pF, against the clean project (Supply rejection, section Paths) |
 | `make hold-attempts` | the three attempts at the restorer's hold (`doc/notes/restorer.rst`, section Hold), each against the clean project at every corner: overload_ambient, ambient_step, linearity, threshold and ac_ambient |
 
-The last five apply patches from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout, except the run of `make psrr-paths` with `--extracted`, whose patch leaves the core alone and which copies the drawn core in.
+The last five apply patches from `benches/variants/` to a copy of the work tree under `build/variants/`. Both runs of each use the schematics, because the copy holds no layout, except the run of `make psrr-paths` with `--extracted`, whose patch leaves the drawn leaves alone and which copies their GDS in.
 
 `tools/netlist_check.py`, run by pytest, holds every block in `circuits/` to kit devices only: no ideal source, controlled source, switch or resistor, every MOS with its junction areas, and every plain capacitor marked as a wire-load estimate. The same tests check that the corners reach both ends of the supply and temperature ranges, because kind models in signoff does not check either.
 
