@@ -26,8 +26,11 @@ holds a 20 mA pulse within the ratings of the 1.8 V devices.
                      x <-> restorer b
     bias: constant-gm reference with start-up, replica loop for the sinks and its rx for the restorers, filtered bias lines
 
-The four RGC buffers and the two first combiners form the drawn core. The restorers, the clamps, the second
-combiner, the low-pass, the balun and the bias block are schematics. Every block is a SPICE subcircuit in ``circuits/``.
+The four RGC buffers and the two first combiners form the drawn core. The clamps, the second combiner, the low-pass,
+the balun, the restorers and the bias block are drawn as leaves of their own, each passing DRC and LVS alone, and
+the rows below simulate the extracted core, clamps, second combiner, low-pass and balun, with the restorers and the
+bias block from their schematics. The leaves are not yet assembled into one drawn top. Every block is a SPICE
+subcircuit in ``circuits/``.
 
 Ports
 -----
@@ -119,16 +122,15 @@ both resistor corners) are recorded in ``doc/crossings.rst``.
 Characteristics
 ---------------
 
-Every transistor figure below comes from the release run of ``signoff/tica.toml`` of 2026-12-21 started at 14:23,
-on the design with the restorers, the clamps for 20 mA and the booster source of 120/0.35, which simulated
-the extracted core (capacitance only, 508 devices) with the other blocks as schematics with their junction areas
-and estimated wire loads. signoff labels such rows "met on the schematic" because those blocks have no layout.
-Model figures come from the model fitted in the same run, and layout figures from ``signoff run
-signoff/core.toml`` of 2026-12-21. The rows down to the transimpedance spread are those of the specification.
-Below them come the core's area and bandwidth from its own configuration, and the project's rows, each added for
-a finding of the design review, of the crossings or of the work past the specification. The supply rejection row
-is missed above 30 MHz and is recorded as out of reach after four attempts (see Supply rejection), and x under
-mismatch is recorded as out of reach after three (see Ambient light and overloads).
+Every transistor figure below comes from ``signoff run signoff/tica.toml`` of 2026-12-21 started at 19:52, which
+simulated the extracted core, clamps, second combiner, low-pass and balun (capacitance only) with the restorers and
+the bias block from their schematics and the route estimates of ``tica.sp``. Model figures come from the model
+fitted in the same run, and layout figures from ``signoff run signoff/core.toml`` of 2026-12-21. The rows down to
+the transimpedance spread are those of the specification. Below them come the core's area and bandwidth from its
+own configuration, and the project's rows, each added for a finding of the design review, of the crossings or of
+the work past the specification. The supply rejection row is missed above 30 MHz and is recorded as out of reach
+after four attempts (see Supply rejection), and x under mismatch is recorded as out of reach after three (see
+Ambient light and overloads).
 
 .. list-table::
    :header-rows: 1
@@ -141,69 +143,69 @@ mismatch is recorded as out of reach after three (see Ambient light and overload
      - Source
    * - Transimpedance of each input at 10 MHz (dBOhm)
      - at least 70
-     - 72.51
+     - 72.53
      - ff_hot
-     - extracted core
+     - extracted leaves
    * - Bandwidth of each input at -3 dB (MHz)
      - at least 140
-     - 146.6
+     - 145.5
      - ss_hot
-     - extracted core
+     - extracted leaves
    * - Differential output offset, 3 sigma of 30 mismatch samples (mV)
      - within 15
-     - -11.39
+     - -8.84
      - tt
-     - extracted core
+     - extracted leaves
    * - Input-referred noise, output noise from 1 MHz to 1 GHz over the 10 MHz transimpedance (uA rms)
      - at most 0.4
-     - 0.341
+     - 0.346
      - ff_hot
      - extracted core, from .noise
    * - Pulse peak from its best-fit line, 10 to 60 uA (%)
      - at most 5
-     - 3.46
+     - 3.50
      - ss_hot
-     - extracted core
+     - extracted leaves
    * - Output from its baseline 30 ns after the peak of a 2 mA pulse on one input (mV)
      - at most 5
-     - 3.95
+     - 3.77
      - ff_cold
-     - extracted core
+     - extracted leaves
    * - Power from the supply (mW)
      - at most 15
      - 8.51
      - tt
-     - extracted core
+     - extracted leaves
    * - Model pulse peak against the transistors, worst input and amplitude (dB)
      - at most 1
-     - 0.373
+     - 0.364
      - ff_hot
      - model against the extracted core
    * - Combining, peak of 4 x 5 uA over that of 1 x 20 uA (%)
      - 95 to 105
      - 100.5
      - ss_hot
-     - extracted core
+     - extracted leaves
    * - Phase margin of every loop (deg)
      - at least 45
-     - 52.2
+     - 52.1
      - ff_cold
-     - extracted core
+     - extracted leaves
    * - Reference current after a supply ramp over its operating point
      - 0.95 to 1.05
      - 1.000
      - every corner
-     - extracted core
+     - extracted leaves
    * - Input-referred noise, stretch (uA rms)
      - at most 0.25
-     - 0.341, missed
+     - 0.346, missed
      - ff_hot
      - extracted core, from .noise
    * - Transimpedance spread across the inputs, 3 sigma of 30 samples, stretch (dB)
      - at most 0.6
-     - 0.148
+     - 0.162
      - tt
-     - extracted core
+     - extracted leaves
    * - Core area (um2)
      - none
      - 8484 (105.0 by 80.8 um)
@@ -218,94 +220,98 @@ mismatch is recorded as out of reach after three (see Ambient light and overload
      - at most -3
      - -4.01
      - ff_hot
-     - extracted core
-   * - Rest current of each clamp (uA)
+     - extracted leaves
+   * - Rest current of the four clamps together (uA)
      - at most 5
-     - 0.121
+     - 0.4447
      - ff_hot
-     - extracted core
+     - extracted leaves
    * - Clamp current added by a 60 uA pulse, over 60 uA (%)
      - at most 1
-     - 0.021
-     - ff_hot
-     - extracted core
+     - 0.1197
+     - ss_hot
+     - extracted leaves
    * - Rest level of sum against 32/49 of vdd (%)
      - within 2
-     - +1.45
+     - +1.50
      - ff_cold
-     - extracted core
+     - extracted leaves
    * - Replica sink and cascode over their saturation voltage (mV)
      - at least 25
-     - 47.4
+     - 47.5
      - ff_hot
-     - extracted core
+     - extracted leaves
    * - Drop of x below vdd against the replica's (%)
      - within 1
      - +0.100
      - ff_cold
-     - extracted core
+     - extracted leaves
    * - The same under mismatch, each pair, 3 sigma of 30 samples (%)
      - within 1
-     - 1.75, missed, out of reach
+     - 1.70, missed, out of reach
      - tt
-     - extracted core
+     - extracted leaves
    * - Clamp threshold (uA)
      - at least 250
-     - 567
+     - 611
      - ff_hot
-     - extracted core
+     - extracted leaves
    * - Differential output over a ripple on vdd, inputs dark, worst from 10 kHz to 1 GHz (dB)
      - at most -20
-     - +10.64, missed, out of reach
+     - +11.53, missed, out of reach
      - ss_cold
-     - extracted core
+     - extracted leaves
    * - Bandwidth with one cell on each input over that with the four cells on input 1
      - at least 1.1
      - 1.145
      - ff_cold
-     - extracted core
+     - extracted leaves
    * - Peak of input 1 during a 20 mA pulse on it (V)
      - at most 1.98
-     - 1.817
+     - 1.820
      - ss_cold
-     - extracted core
+     - extracted leaves
    * - That peak over vdd (V)
      - at most 0.3
-     - +0.197
+     - +0.200
      - ss_cold
-     - extracted core
+     - extracted leaves
    * - Output from its baseline 30 ns after a 20 mA pulse (mV)
      - at most 5
-     - 4.13
+     - 3.94
      - ff_cold
-     - extracted core
+     - extracted leaves
    * - Transimpedance with 50 uA of ambient light on every input (dBOhm)
      - at least 70
-     - 72.83
+     - 72.85
      - ff_hot
-     - extracted core
+     - extracted leaves
    * - Bandwidth with 50 uA of ambient light on every input (MHz)
      - at least 140
-     - 143.0
+     - 141.9
      - ss_hot
-     - extracted core
+     - extracted leaves
    * - Combining with 50 uA of ambient light on every input (%)
      - 95 to 105
      - 100.5
      - ss_hot
-     - extracted core
+     - extracted leaves
    * - Output 10 us after each ramp of a 50 uA ambient step on input 1 (mV)
      - at most 5
-     - 4.53
+     - 4.34
      - ss_hot
-     - extracted core
+     - extracted leaves
    * - Output 1 us after 20 pulses of 2 mA at 1 MHz on input 1 (mV)
      - at most 15
-     - 12.48
+     - 13.32
      - ff_cold
-     - extracted core
+     - extracted leaves
 
 The combining row at tt alone gives 100.3 %. The worst value at each corner is in the README.
+
+The sections below, from the clamp threshold to the channel model, keep the figures of the release run of
+2026-12-21 started at 14:23, on the design before the leaves were drawn, each naming that run. The table above
+and the plots give the present figures.
 
 Clamp threshold
 ---------------
@@ -561,11 +567,11 @@ floorplan.
 Sign-off
 --------
 
-``signoff run signoff/tica.toml --release`` of 2026-12-21, started at 14:23, ended SIGNOFF OPEN. The three rows
-that failed are recorded as out of reach and listed in ``signoff/pending``: the supply rejection row, after four
-attempts, and x of each pair under mismatch, after three. Every other row that gates was met at every corner, and of
-the two stretch rows the noise row was missed. The three planted circuit faults were caught in copies of the
-project, as listed below.
+``signoff run signoff/tica.toml`` of 2026-12-21, started at 19:52, ended SIGNOFF OPEN. The three rows that failed
+are recorded as out of reach and listed in ``signoff/pending``: the supply rejection row, after four attempts, and
+x of each pair under mismatch, after three. Every other row that gates was met at every corner, and of the two
+stretch rows the noise row was missed. The three planted circuit faults were caught in copies of the project, as
+listed below. The release run of 14:23, on the design before the leaves were drawn, ended the same way.
 
 .. list-table::
    :header-rows: 1
@@ -578,23 +584,24 @@ project, as listed below.
      - reference current ratio 2.5e-8 at ss_cold, and outside its limits at 3 of 5 corners
    * - Keeper copy hung from divider tap d8 in place of d6
      - spec:model
-     - model error 0.71 to 1.94 dB (1.94 at ss_hot), outside its limit at 4 of 5 corners, against 0.13 to 0.37 dB in
+     - model error 0.68 to 1.92 dB (1.92 at ss_hot), outside its limit at 4 of 5 corners, against 0.12 to 0.36 dB in
        the clean run
    * - Restorer integrator drawn at a tenth of its side, 6.5 fF in place of 0.65 pF
      - spec:stability
-     - phase margin 24.3 deg at ff_cold, and 5 loops outside the limit, against at least 52.2 deg in the clean run
+     - phase margin 24.3 deg at ff_cold, and 5 loops outside the limit, against at least 52.1 deg in the clean run
 
 ``signoff run signoff/core.toml`` of 2026-12-21, run after the booster source was redrawn, ended SIGNOFF PASS, and
-its layout fault (a gate finger of M3a on the other pair's x) was caught by LVS.
+its layout fault (a gate finger of M3a on the other pair's x) was caught by LVS. Each of the other drawn leaves has
+its own configuration with a layout fault that LVS catches (``doc/layout.rst``).
 
 Known limits
 ------------
 
-- The noise stretch goal of 0.25 uA is missed, with 0.341 uA at ff_hot. It stands in ``signoff/pending``, with
+- The noise stretch goal of 0.25 uA is missed, with 0.346 uA at ff_hot. It stands in ``signoff/pending``, with
   three attempts in ``doc/notes/noise-stretch.rst``.
-- The supply rejection is missed above 30 MHz (+10.6 dB at ss_cold), out of reach without a quiet supply for the
+- The supply rejection is missed above 30 MHz (+11.5 dB at ss_cold), out of reach without a quiet supply for the
   input stages (``doc/notes/supply-rejection.rst``).
-- x of each pair under mismatch is 1.75 % at 3 sigma against 1 %, because the restorer only adds sink current and
+- x of each pair under mismatch is 1.70 % at 3 sigma against 1 %, because the restorer only adds sink current and
   the core's own R1 and sink degeneration give 0.52 % at one sigma (``doc/notes/x-level-mismatch.rst``).
 - The restorer has no hold. With ambient light a 2 mA pulse leaves the output 12 to 56 mV off 30 ns after its flat
   top (``make hold-attempts`` of 2026-12-21 on the schematics, ``doc/notes/restorer.rst``, section Hold).
@@ -604,3 +611,6 @@ Known limits
   against the 1.98 V that the gate of M2 takes (``doc/notes/clamp-hard-overload.rst``).
 - The model is fitted without mismatch, so its offset is the systematic one. The mismatch offset is given by the
   offset row.
+- The leaves are drawn one by one and not yet assembled, so the routes between them are estimates. Together they
+  take 50,500 um2 before any route, against the 43,000 um2 planned for the analog IP, the bias block alone 30,633
+  um2. The crossings were last run before the leaves were drawn.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and read a second time later. A third reading took the landed first cut, the crossings and the plan of the drawn core (DR14 to DR19), a fourth the plan for supply rejection past the specification (DR20 and DR21), and later readings the plans for ambient light (DR22 to DR24) and for the drawn leaves and the modes (DR25 to DR34, of which only DR25 is in the table so far). The reviewers worked concrete cases through it by hand and ran no circuit. The figures of the first cut in DR14 and DR15 come from its crossing runs. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it.
+The plan was reviewed before any circuit was designed, and read a second time later. A third reading took the landed first cut, the crossings and the plan of the drawn core (DR14 to DR19), a fourth the plan for supply rejection past the specification (DR20 and DR21), and later readings the plans for ambient light (DR22 to DR24) and for the drawn leaves and the modes (DR25 to DR34, of which DR25 to DR29 are in the table so far). The reviewers worked concrete cases through it by hand and ran no circuit. The figures of the first cut in DR14 and DR15 come from its crossing runs. The table keeps each finding with its failing case, its severity, the fix now in the design and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -136,4 +136,24 @@ The plan was reviewed before any circuit was designed, and read a second time la
      - The benches of the whole circuit read devices inside leaves that are to be drawn: the clamp's drain current (overload, linearity, threshold, levels), the balun tail's vdsat (linearity), the replica's sink and cascode vdsat (levels), and the reference's current and a nodeset on nets inside the bias block (startup). A drawn leaf's devices are renumbered, so each such run would be voided at every corner.
      - blocks recovery, linearity, the clamp rows, the levels rows and startup
      - The clamps return through a port of their own (clampret), which the benches read through a 0 V source where the input peaks. The replica's nodes and the reference's start-up nets are ports of the bias block, and the sink and cascode margins come from copies of the replica's devices in the bench, set to the replica's terminal voltages. Device probes of the balun and the bias block moved to the benches of ``make probes``.
-     - Every row of ``signoff/tica.toml`` at every corner with the restorer, the clamp, the second combiner, the low-pass and the balun drawn and extracted (signoff run of 2026-12-21). The bias block is not drawn yet.
+     - Every row of ``signoff/tica.toml`` at every corner with the clamp, the second combiner, the low-pass and the balun drawn and extracted (signoff run of 2026-12-21). The restorer and the bias block are drawn but simulated there from their schematics. A run with all six leaves extracted (2026-12-21, started at 18:44) met every row that is met now, so their probes hold as well, but its planted circuit faults in the restorer and the bias block were not caught, because they did not reach the extracted netlists.
+   * - DR26
+     - Holding the reference's gate lines at their rails in power-down is what the start-up circuit reacts to, and neither supply divider is switched, so about 58 uA would flow at tt against a 1 uA row.
+     - blocks the power-down rows of the modes
+     - Not built. The modes, which come next, gate the start-up's pull-up with pd, hold kick at vss and put a series switch in each divider.
+     - None yet. The power-down rows come with the modes.
+   * - DR27
+     - pcas returns from power-down on its generator's 4 uA alone, vkeep's copy gives 0.1 uA and the replica loop winds loopb to its rail, so the bias takes microseconds to tens of microseconds to settle, and a fixed count lasts five times longer at 20 MHz than at 100 MHz.
+     - blocks the wake row of the modes
+     - Not built. The modes, which come next, run those generators at tens of microamps in a fast phase counted on clk and hold the error amplifier at a preset.
+     - None yet. The wake rows come with the modes.
+   * - DR28
+     - Halving R1 for a low gain with x held needs 0.5 mA more through each R1, which a restorer clipped near 20 mV supplies only over microseconds, and halving R4 or the balun's gain moves x or sum out of range.
+     - blocks the low-gain rows
+     - Not built. The low gain, which comes after the modes, halves R1 together with a switched dc sink at x.
+     - None yet. The low-gain rows come with it.
+   * - DR29
+     - Inside the analog top, the sequencer's transistors would join every row's netlist and its 1,100 um2 would not fit, because the leaves already come close to the budget.
+     - risks CI time and area
+     - The sequencer will sit beside the analog top in a wrapper. The leaves are drawn, but not yet assembled, and they add up to 50,500 um2 before any route, against 43,000 um2 for the analog IP, the bias block alone 30,633 um2.
+     - No area row yet (listed in ``signoff/pending``). The CI time of a clean clone is measured at each landing.

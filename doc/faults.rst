@@ -28,6 +28,30 @@ say that it is a deliberate test bug. Each was tried once in a copy before it wa
      - ``m3_gate_finger.patch``
      - ``signoff/core.toml``
      - lvs
+   * - The clamp drawn without its n-tap ring, so its n-well floats
+     - ``clamp_body_untied.patch``
+     - ``signoff/clamp.toml``
+     - lvs
+   * - The metal 1 resistor marker over rwa alone, which shorts ib to sum
+     - ``comb2_marker_missing.patch``
+     - ``signoff/comb2.toml``
+     - lvs
+   * - One link across two units of the low-pass resistor
+     - ``lpf_unit_shorted.patch``
+     - ``signoff/lpf.toml``
+     - lvs
+   * - The two sides of the restorer's error pair drawn with their widths exchanged
+     - ``restore_pair_swapped.patch``
+     - ``signoff/restore.toml``
+     - lvs
+   * - One unit of xlp contacted to outn's drop
+     - ``balun_load_unit.patch``
+     - ``signoff/balun.toml``
+     - lvs
+   * - Unit xd10 of the supply divider shorted from head to head
+     - ``bias_divider_unit_shorted.patch``
+     - ``signoff/bias.toml``
+     - lvs
 
 Trials
 ------
@@ -53,6 +77,20 @@ restorer loops' phase margin with 50 uA of ambient fell to 24.1 deg at ff_cold, 
 missed. A first version of this fault, the error pair's inputs swapped and aimed at
 spec:ambient_zt, was not caught: with the loop's sign reversed the ac_ambient bench found no transimpedance at
 0 uA and stopped at four corners, and a run that stops is no catch.
+
+Run with the leaves drawn
+-------------------------
+
+In ``signoff run signoff/tica.toml`` of 2026-12-21 started at 19:52 (the core, the clamps, the second combiner,
+the low-pass and the balun extracted, the restorers and the bias block on their schematics), the start-up fault gave
+a ratio of 2.5e-8 at ss_cold and missed the row at three corners. The keeper fault gave a model error of 0.68 to
+1.92 dB (1.92 at ss_hot), outside its limit at four corners. The restorer fault gave a phase margin of 24.3 deg at
+ff_cold, with five loops under the limit. In a run of the same day with the restorers and the bias block extracted
+too (started at 18:44), none of the three was caught, because the patches change the schematics and the rows
+simulated the unchanged layouts. The whole circuit therefore simulates these two leaves from their schematics
+until the faults are drawn into their layouts as well.
+
+The layout faults of the leaves were each caught by LVS in ``signoff run`` of their configurations on 2026-12-21.
 
 Release run
 -----------

@@ -165,7 +165,7 @@ The layout faults are the clamp drawn without its n-tap ring, which leaves the n
 Layout of the low-pass and the DC restorer
 ==========================================
 
-``layout/lpf.py`` and ``layout/restore.py`` draw the low-pass and the DC restorer with the functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/lpf.gds`` and ``build/gds/restore.gds``. Each block is signed off alone by its own configuration (``signoff/lpf.toml`` and ``signoff/restore.toml``), and ``signoff/tica.toml`` lists both layouts for the rows of the whole circuit.
+``layout/lpf.py`` and ``layout/restore.py`` draw the low-pass and the DC restorer with the functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/lpf.gds`` and ``build/gds/restore.gds``. Each block is signed off alone by its own configuration (``signoff/lpf.toml`` and ``signoff/restore.toml``). ``signoff/tica.toml`` lists the low-pass's layout for the rows of the whole circuit and simulates the restorer from its schematic, because the planted fault of the restorer's integrator would not reach an extracted netlist.
 
 Low-pass
 --------
@@ -332,7 +332,7 @@ Sign-off
 Layout of the bias block
 ========================
 
-``layout/bias.py`` draws the bias block of ``circuits/bias.sp`` with the drawing functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/bias.gds``. Its device sizes are constants at the top of the script and equal those of the schematic. The block is signed off alone by ``signoff/bias.toml``, and ``signoff/tica.toml`` lists its layout for the rows of the whole circuit. The wire-load estimates of the schematic (cwr on refa, cwt on ntd and cwl on loopb) are gone, since the extracted netlist carries the wiring.
+``layout/bias.py`` draws the bias block of ``circuits/bias.sp`` with the drawing functions of ``layout/devices.py``, and ``make gds`` writes ``build/gds/bias.gds``. Its device sizes are constants at the top of the script and equal those of the schematic. The block is signed off alone by ``signoff/bias.toml``. ``signoff/tica.toml`` simulates it from its schematic, because its extracted netlist, 329 device instances against the schematic's 106, would make every run of every bench dearer, and the two circuit faults planted in it would not reach an extracted netlist. The wire-load estimates of the schematic (cwr on refa, cwt on ntd and cwl on loopb) are gone, since the extracted netlist carries the wiring.
 
 Floorplan
 ---------

@@ -75,3 +75,12 @@ Whole circuit
 - With the clamp extracted with wire resistance, each clamp brought about 6,000 resistors into every bench of the
   whole circuit, and a bench at tt ran for more than ten times as long. The whole circuit takes the clamp with
   capacitance only, and the clamp's own row judges its current with the drop in its metal.
+- Every finger of an extracted leaf is a device instance of its own, and ngspice spends most of a short run setting
+  up the kit's models for each instance (about 19 s of a 20 s operating point of the whole circuit at tt). With all
+  six leaves extracted the spec check of ``signoff run signoff/tica.toml`` took 1590 s, against about 960 s with
+  the bias block on its schematic (runs of 2026-12-21). The clamp went from 100 fingers to 20 and the bias block's
+  mos capacitors to four fingers each.
+- With the restorer and the bias block extracted, the circuit faults planted in their schematics (a missing start-up
+  device, the keeper copy on the wrong tap, a small integrator) no longer reached the netlists that the rows
+  simulate, so none was caught. The whole circuit simulates these two leaves from their schematics until each fault
+  is drawn into its layout as well.

@@ -18,7 +18,7 @@ A front end for a lidar receiver in SKY130 on the 1.8 V devices. It sums the pho
 
 `doc/datasheet.rst` is the datasheet: ports, operating conditions, every characteristic with its source and run, the clamp threshold, the bandwidth gained by combining, the channel model, the walk error and the main curves.
 
-The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py`, with the drawing functions of `layout/devices.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The restorer, the clamp, the second combiner, the low-pass, the balun and the bias block are drawn as leaves in the same way (`layout/restore.py`, `clamp.py`, `comb2.py`, `lpf.py`, `balun.py` and `bias.py`), each with its own configuration in `signoff/` (DRC, LVS and one row on the block alone), and the rows of the whole circuit simulate their extracted netlists too. The leaves are not yet assembled into one drawn top, and the routes between them are still estimates in `tica.sp`. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
+The four RGC buffers and the two first combiners form the core (`circuits/core.sp`, which includes `rgc.sp` and `comb1.sp`). It is drawn as one common-centroid block by `layout/core.py`, with the drawing functions of `layout/devices.py` (`make gds` writes `build/gds/core.gds`), passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and every row of the whole circuit simulates its extracted netlist. The restorer, the clamp, the second combiner, the low-pass, the balun and the bias block are drawn as leaves in the same way (`layout/restore.py`, `clamp.py`, `comb2.py`, `lpf.py`, `balun.py` and `bias.py`), each with its own configuration in `signoff/` (DRC, LVS and one row on the block alone). The rows of the whole circuit simulate the extracted clamp, second combiner, low-pass and balun too, while the restorer and the bias block are simulated there from their schematics, because their extracted netlists would add about 250 device instances to every run and the circuit faults planted in them would not reach an extracted netlist. The leaves are not yet assembled into one drawn top, and the routes between them are still estimates in `tica.sp`. Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
 
 ![The drawn core](doc/core.png)
 
@@ -50,45 +50,45 @@ The linear range is 10 to 60 uA of total photocurrent, on one input or shared by
 
 ## Results
 
-Worst value at each corner, from `signoff run signoff/tica.toml --release` (signoff 1.6c) of 2026-12-21 started at 14:23, on the design with the dc restorers (their pair's rx side 7 % wider), the clamps for 20 mA and the booster source of 120/0.35. Every figure comes from the extracted core (capacitance only) with the other blocks as schematics, which signoff reports as met on the schematic because those blocks have no layout. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
+Worst value at each corner, from `signoff run signoff/tica.toml` (signoff 1.6c) of 2026-12-21 started at 19:52, on the design with the core, the clamps (20 fingers), the second combiner, the low-pass (its resistor at 0.35 um) and the balun drawn and extracted (capacitance only), the restorers and the bias block (its filters mos gates with a mim over each) from their schematics, and the route estimates of `tica.sp`. signoff notes that the restorers and the bias block were simulated from the SPICE netlist. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, low), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 105 C, low).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 75.47 | 76.17 | 73.23 | 74.58 | 72.51 | met |
-| Bandwidth of each input at -3 dB (MHz) | at least 140 | 178.6 | 146.6 | 185.6 | 213.3 | 167.2 | met |
-| Differential output offset, 3 sigma of 30 samples (mV) | within 15 | -11.39 | | | | | met |
-| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.323 | 0.310 | 0.307 | 0.322 | 0.341 | met |
-| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.78 | 3.46 | 1.56 | 2.30 | 1.13 | met |
-| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 2.93 | 2.00 | 2.98 | 3.95 | 2.31 | met |
+| Transimpedance of each input at 10 MHz (dBOhm) | at least 70 | 75.47 | 76.14 | 73.21 | 74.61 | 72.53 | met |
+| Bandwidth of each input at -3 dB (MHz) | at least 140 | 176.1 | 145.5 | 179.9 | 208.6 | 163.3 | met |
+| Differential output offset, 3 sigma of 30 samples (mV) | within 15 | -8.84 | | | | | met |
+| Input-referred noise, 1 MHz to 1 GHz (uA) | at most 0.4 | 0.332 | 0.320 | 0.310 | 0.329 | 0.346 | met |
+| Pulse peak from its best-fit line, 10 to 60 uA (%) | at most 5 | 2.78 | 3.50 | 1.54 | 2.24 | 1.20 | met |
+| Output error 30 ns after the peak of a 2 mA pulse (mV) | at most 5 | 2.80 | 1.76 | 2.91 | 3.77 | 2.21 | met |
 | Power (mW) | at most 15 | 8.51 | | | | | met |
 | Combining, 4 x 5 uA over 1 x 20 uA (%) | 95 to 105 | 100.3 | 100.5 | 99.7 | 100.1 | 100.2 | met |
-| Phase margin of every loop (deg) | at least 45 | 56.2 | 60.8 | 58.1 | 52.2 | 61.1 | met |
+| Phase margin of every loop (deg) | at least 45 | 56.2 | 60.8 | 58.1 | 52.1 | 61.1 | met |
 | Reference current after a supply ramp over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| Model pulse peak against the transistors (dB) | at most 1 | 0.126 | 0.299 | 0.135 | 0.135 | 0.373 | met |
-| Noise, stretch (uA) | at most 0.25 | 0.323 | 0.310 | 0.307 | 0.322 | 0.341 | missed, stretch |
-| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.148 | | | | | met, stretch |
+| Model pulse peak against the transistors (dB) | at most 1 | 0.146 | 0.302 | 0.116 | 0.154 | 0.364 | met |
+| Noise, stretch (uA) | at most 0.25 | 0.332 | 0.320 | 0.310 | 0.329 | 0.346 | missed, stretch |
+| Transimpedance spread, stretch, 3 sigma of 30 samples (dB) | at most 0.6 | 0.162 | | | | | met, stretch |
 | Peak return ratio of the reference loop (dB), project row | at most -3 | -4.53 | -4.59 | -4.37 | -4.59 | -4.01 | met |
-| Rest current of each clamp (uA), project row | at most 5 | 0.0001 | 0.0149 | 0.0000 | 0.0000 | 0.1214 | met |
-| Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0000 | 0.0028 | 0.0000 | 0.0000 | 0.0208 | met |
-| Rest level of sum against 32/49 of vdd (%), project row | within 2 | +0.67 | -0.11 | -0.92 | +1.45 | +1.39 | met |
-| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 65.3 | 58.0 | 75.7 | 67.1 | 47.4 | met |
-| Drop of x below vdd against the replica's (%), project row | within 1 | +0.008 | -0.096 | -0.063 | +0.100 | +0.036 | met |
-| The same under mismatch, each pair, 3 sigma of 30 samples (%), project row | within 1 | 1.75 | | 1.61 | | | missed, out of reach |
-| Clamp threshold (uA), project row | at least 250 | 929 | 684 | 1244 | 1126 | 567 | met |
-| Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | -3.4 | -1.2 | +10.6 | -5.7 | -1.9 | missed, out of reach |
-| Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.167 | 1.203 | 1.271 | 1.145 | 1.240 | met |
-| Peak of input 1 during a 20 mA pulse on it (V), project row | at most 1.98 | 1.720 | 1.663 | 1.817 | 1.720 | 1.491 | met |
-| That peak over vdd (V), project row | at most 0.3 | -0.080 | +0.043 | +0.197 | -0.260 | -0.129 | met |
-| Output error 30 ns after a 20 mA pulse (mV), project row | at most 5 | 3.08 | 2.11 | 3.16 | 4.13 | 2.46 | met |
-| Transimpedance with 50 uA of ambient on every input (dBOhm), project row | at least 70 | 75.88 | 76.39 | 74.00 | 75.37 | 72.83 | met |
-| Bandwidth with 50 uA of ambient on every input (MHz), project row | at least 140 | 165.5 | 143.0 | 158.9 | 180.1 | 165.9 | met |
-| Combining with 50 uA of ambient on every input (%), project row | 95 to 105 | 100.3 | 100.5 | 99.8 | 100.1 | 100.3 | met |
-| Output 10 us after each ramp of a 50 uA ambient step on input 1 (mV), project row | at most 5 | 2.21 | 4.53 | 1.32 | 2.77 | 3.28 | met |
-| Output 1 us after 20 pulses of 2 mA at 1 MHz on input 1 (mV), project row | at most 15 | 11.93 | 10.18 | 8.96 | 12.48 | 7.83 | met |
+| Rest current of the four clamps together (uA), project row | at most 5 | 0.0003 | 0.0544 | 0.0001 | 0.0000 | 0.4447 | met |
+| Clamp current added by a 60 uA pulse, over 60 uA (%), project row | at most 1 | 0.0007 | 0.1197 | 0.0169 | 0.0041 | 0.0325 | met |
+| Rest level of sum against 32/49 of vdd (%), project row | within 2 | +0.71 | -0.07 | -0.93 | +1.50 | +1.44 | met |
+| Sink and cascode over their saturation voltage (mV), project row | at least 25 | 65.3 | 58.0 | 75.7 | 67.1 | 47.5 | met |
+| Drop of x below vdd against the replica's (%), project row | within 1 | +0.008 | -0.096 | -0.063 | +0.100 | +0.031 | met |
+| The same under mismatch, each pair, 3 sigma of 30 samples (%), project row | within 1 | 1.70 | | 1.61 | | | missed, out of reach |
+| Clamp threshold (uA), project row | at least 250 | 998 | 737 | 1322 | 1199 | 611 | met |
+| Output over a ripple on vdd, 10 kHz to 1 GHz, inputs dark (dB), project row | at most -20 | -1.3 | +0.5 | +11.5 | -2.5 | -0.4 | missed, out of reach |
+| Bandwidth with one cell on each input over four cells on input 1, project row | at least 1.1 | 1.170 | 1.210 | 1.268 | 1.145 | 1.240 | met |
+| Peak of input 1 during a 20 mA pulse on it (V), project row | at most 1.98 | 1.726 | 1.673 | 1.820 | 1.720 | 1.493 | met |
+| That peak over vdd (V), project row | at most 0.3 | -0.074 | +0.053 | +0.200 | -0.260 | -0.127 | met |
+| Output error 30 ns after a 20 mA pulse (mV), project row | at most 5 | 2.93 | 1.84 | 3.09 | 3.94 | 2.34 | met |
+| Transimpedance with 50 uA of ambient on every input (dBOhm), project row | at least 70 | 75.88 | 76.36 | 73.98 | 75.40 | 72.85 | met |
+| Bandwidth with 50 uA of ambient on every input (MHz), project row | at least 140 | 163.0 | 141.9 | 153.8 | 175.7 | 161.9 | met |
+| Combining with 50 uA of ambient on every input (%), project row | 95 to 105 | 100.3 | 100.5 | 99.7 | 100.1 | 100.3 | met |
+| Output 10 us after each ramp of a 50 uA ambient step on input 1 (mV), project row | at most 5 | 2.31 | 4.34 | 1.38 | 2.96 | 3.19 | met |
+| Output 1 us after 20 pulses of 2 mA at 1 MHz on input 1 (mV), project row | at most 15 | 12.65 | 10.80 | 9.46 | 13.32 | 8.35 | met |
 
 The combining row at tt alone (function_tt) gives 100.3 %. The core alone with the clamps and restorers around it (`signoff run signoff/core.toml` of the same day, after the booster source was redrawn) passes DRC and LVS, takes 8,484 um2 and gives at least 222.3 MHz from each input to its pair's output current at ss_hot, against its own limit of 220 MHz, and its layout fault is caught by LVS.
 
-The tica release run ended SIGNOFF OPEN: every row that failed is recorded as out of reach and listed in `signoff/pending`. These are the supply rejection row, after four attempts (`doc/notes/supply-rejection.rst`), and x of each pair under mismatch, after three (`doc/notes/x-level-mismatch.rst`). All three planted circuit faults were caught (`doc/faults.rst`). The pending list also holds the restorer's hold, which is not built (`doc/notes/restorer.rst`, three attempts), and the noise stretch row, which gates nothing. The verdict of the core run is SIGNOFF PASS. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`. Its last run (2026-12-21, 14:48) is on the design of this release run: no run stopped, and 38 runs missed a row, among them the bandwidth at ff, 1.62 V, 105 C with high resistors (138.9 MHz), which are listed there.
+The tica run ended SIGNOFF OPEN: every row that failed is recorded as out of reach and listed in `signoff/pending`. These are the supply rejection row, after four attempts (`doc/notes/supply-rejection.rst`), and x of each pair under mismatch, after three (`doc/notes/x-level-mismatch.rst`). All three planted circuit faults were caught (`doc/faults.rst`). The pending list also holds the restorer's hold, which is not built (`doc/notes/restorer.rst`, three attempts), the noise stretch row, which gates nothing, and the parts of the drawn IP still to come: the assembly of the leaves, their area, the restorer and the bias block extracted in the whole circuit, the repairs of the crossing misses and pcas's margin. Each leaf's own configuration ends SIGNOFF PASS. The crossings of the supply, temperature, process and resistor ranges outside the five corners are in `doc/crossings.rst`. Its last run (2026-12-21, 14:48) was on the design before the leaves were drawn: no run stopped, and 38 runs missed a row, among them the bandwidth at ff, 1.62 V, 105 C with high resistors (138.9 MHz), which are listed there.
 
 ## Tools
 
