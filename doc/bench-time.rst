@@ -240,3 +240,9 @@ The following changes were made for it. Each keeps the bench's checks and limits
 The low-pass resistor's own capacitance hands part of each pulse to ref over some tens of nanoseconds, so the
 func, linearity and model pulse benches space their pulses 45, 40 and 45 ns apart (25 ns before), which makes
 those three dearer.
+
+With the restorer and the bias block simulated from their schematics and the changes above, the spec check of
+``signoff run signoff/tica.toml`` (2026-12-21, started at 19:52) took 820 s and its three faults 526 s, and the
+whole run 22 min 47 s on 8 cores.
+A clean clone of commit be3be3a, with an empty HOME, ran ``bash .ci/run`` in 24 min 47 s on 8 cores on the same
+day (132 min of user time), the spec check of tica taking 826 s and its faults 459 s.

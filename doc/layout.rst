@@ -325,7 +325,7 @@ Sign-off
    * - Extracted wiring
      - 136 fF in all
    * - Output offset, mean and 3 sigma of 30 samples (row balun_offset, within 15 mV)
-     - -9.80 to 8.79 mV at tt, -10.36 to 9.35 mV at ff_hot, the widest of the five corners
+     - -9.75 to +10.54 mV at tt in the clean-clone CI run of 2026-12-21 started at 20:18, with the bias block's present filters; -10.36 to 9.35 mV at ff_hot, the widest of the five corners, in the run before them
    * - Layout fault: one unit of xlp contacted to outn
      - caught by LVS, xlp 3 by 33.8 um and xln 9 by 33.8 um in the layout
 

@@ -77,8 +77,8 @@ Whole circuit
   capacitance only, and the clamp's own row judges its current with the drop in its metal.
 - Every finger of an extracted leaf is a device instance of its own, and ngspice spends most of a short run setting
   up the kit's models for each instance (about 19 s of a 20 s operating point of the whole circuit at tt). With all
-  six leaves extracted the spec check of ``signoff run signoff/tica.toml`` took 1590 s, against about 960 s with
-  the bias block on its schematic (runs of 2026-12-21). The clamp went from 100 fingers to 20 and the bias block's
+  six leaves extracted the spec check of ``signoff run signoff/tica.toml`` took 1590 s (started at 18:44), against
+  820 s with the restorer and the bias block on their schematics (started at 19:52), both on 2026-12-21. The clamp went from 100 fingers to 20 and the bias block's
   mos capacitors to four fingers each.
 - With the restorer and the bias block extracted, the circuit faults planted in their schematics (a missing start-up
   device, the keeper copy on the wrong tap, a small integrator) no longer reached the netlists that the rows

@@ -24,16 +24,16 @@ The four RGC buffers and the two first combiners form the core (`circuits/core.s
 
 The core measures 105.0 by 80.8 um (8484 um2, `signoff run signoff/core.toml` of 2026-12-21). `doc/layout.rst` describes its floorplan.
 
-Each drawn leaf is judged alone by its own configuration, in runs of 2026-12-21 (`doc/layout.rst`):
+Each drawn leaf is judged alone by its own configuration. The figures below come from the `signoff run` of each in the clean-clone CI run of 2026-12-21 started at 20:18 (`doc/layout.rst` describes the leaves):
 
 | Leaf | Configuration | Area (um2) | Own row, worst corner |
 |---|---|---|---|
-| core | `signoff/core.toml` | 8,484 | core_bw 222.3 MHz at ss_hot, at least 220 |
+| core | `signoff/core.toml` | 8,484 | core_bw 222.1 MHz at ss_hot, at least 220 |
 | restore | `signoff/restore.toml` | 607 | restore_offset 0.89 % at ff_hot, within 0 to 1 % |
 | clamp | `signoff/clamp.toml` | 817 | clamp_current 40.5 mA at ss_cold, at least 20 |
 | comb2 | `signoff/comb2.toml` | 320 | keeper_rest 0.0003 % at ff_hot, at most 0.2 % |
 | lpf | `signoff/lpf.toml` | 4,435 | lpf_corner 26.1 kHz at ss_cold, at most 100 |
-| balun | `signoff/balun.toml` | 2,395 | balun_offset -9.8 to 8.8 mV at tt (3 sigma of 30 samples), within 15 |
+| balun | `signoff/balun.toml` | 2,395 | balun_offset -9.8 to +10.5 mV at tt (3 sigma of 30 samples), within 15 |
 | bias | `signoff/bias.toml` | 30,633 | bias_startup 1.000 at every corner, within 0.95 to 1.05 |
 
 ## Ports
