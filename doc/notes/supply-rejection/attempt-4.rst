@@ -196,3 +196,10 @@ The supply-path patches of ``make psrr-paths`` (``benches/variants/psrr_ripple_*
 60fedd4. The bias filters have since become mos gates with a mim over each, and the lines that the patches move to
 their own supplies changed with them, so the patches no longer apply and ``make psrr-paths`` stops with "does not
 apply" until they are made again on the present filters.
+
+With the clamps, the second combiner, the low-pass and the balun drawn and extracted, the row gives +11.53 dB at
+ss_cold (signoff run of 2026-12-21 started at 19:52). ``signoff sim`` of psrr at ss_cold on the same day, with one
+leaf at a time put back on its schematic, gives +10.55 dB with the clamps on theirs and +11.48, +11.77 and
++11.59 dB with the low-pass, the balun and the second combiner on theirs. The rise comes with the drawn clamps,
+whose wiring adds about 0.33 pF from each input to its return and the substrate, where the ripple on the input
+is turned into current as in the cells.
