@@ -201,5 +201,5 @@ With the clamps, the second combiner, the low-pass and the balun drawn and extra
 ss_cold (signoff run of 2026-12-21 started at 19:52). ``signoff sim`` of psrr at ss_cold on the same day, with one
 leaf at a time put back on its schematic, gives +10.55 dB with the clamps on theirs and +11.48, +11.77 and
 +11.59 dB with the low-pass, the balun and the second combiner on theirs. The rise comes with the drawn clamps,
-whose wiring adds about 0.33 pF from each input to its return and the substrate, where the ripple on the input
-is turned into current as in the cells.
+whose wiring adds about 0.33 pF from each input to its return and the substrate. How that capacitance adds to the
+ripple was not run down.
