@@ -160,7 +160,7 @@ Ambient light and overloads).
      - at most 0.4
      - 0.346
      - ff_hot
-     - extracted core, from .noise
+     - extracted leaves, from .noise
    * - Pulse peak from its best-fit line, 10 to 60 uA (%)
      - at most 5
      - 3.50
@@ -180,7 +180,7 @@ Ambient light and overloads).
      - at most 1
      - 0.364
      - ff_hot
-     - model against the extracted core
+     - model against the extracted leaves
    * - Combining, peak of 4 x 5 uA over that of 1 x 20 uA (%)
      - 95 to 105
      - 100.5
@@ -200,7 +200,7 @@ Ambient light and overloads).
      - at most 0.25
      - 0.346, missed
      - ff_hot
-     - extracted core, from .noise
+     - extracted leaves, from .noise
    * - Transimpedance spread across the inputs, 3 sigma of 30 samples, stretch (dB)
      - at most 0.6
      - 0.162
