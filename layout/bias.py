@@ -153,6 +153,16 @@ def width(d):
     return mos_width(d) + 0.9      # with the gate pad
 
 
+def singles(dr, x, y, parts, rail_net, rail, top):
+    """Single devices side by side from x, each (name, size, nets, diode), on one rail. Appends the top of each to
+    top and returns the x past the last."""
+    for name, d, nets, diode in parts:
+        dr.single(name, x + 0.9, y, d, nets, rail_net, rail, diode=diode)
+        x += width(d) + GAP
+        top.append(y + fw(d) + 1.25)
+    return x
+
+
 def devices(dr, x0, y0):
     """The transistors, in bands from y0 up. Returns the top of the last band and the right end of the widest."""
     pen = dr.pen
@@ -167,21 +177,16 @@ def devices(dr, x0, y0):
                ["vss", "ngate", "refa", "rsrc"], ["ngate"], "vss", rail) + GAP
     top.append(y + fw(REF_N) + 1.25)
     y = ty + LIFT
-    for name, d, nets in (("xsn", SN, ("vss", "kick", "ngate")), ("xsi", SI, ("ngate", "refa", "kick"))):
-        dr.single(name, x + 0.9, y, d, nets, "vss", rail)
-        x += width(d) + GAP
-        top.append(y + fw(d) + 1.25)
+    x = singles(dr, x, y, (("xsn", SN, ("vss", "kick", "ngate"), False), ("xsi", SI, ("ngate", "refa", "kick"), False)),
+                           "vss", rail, top)
     y = ty + LIFT + 1.0
     x = dr.row("tail", x, y, TAIL, "TNNT", {"T": ("vss", "ntd", "ntd"), "N": ("vss", "pbd", "ntd")},
                ["vss", "ntd", "pbd"], ["ntd"], "vss", rail) + GAP
     top.append(y + fw(TAIL) + 1.25)
     y = ty + LIFT
-    for name, d, nets, diode in (("xmnc", SN, ("vss", "vcd", "ntd"), False), ("xmot", SMALL, ("vss", "otail", "ntd"), False),
-                                 ("xnq3", SMALL, ("vss", "pck", "ntd"), False), ("xmkd", MKD, ("d6", "vkd", "vkd"), True),
-                                 ("xd2r", D1R, ("vss", "rmid", "rmid"), True)):
-        dr.single(name, x + 0.9, y, d, nets, "vss", rail, diode=diode)
-        x += width(d) + GAP
-        top.append(y + fw(d) + 1.25)
+    x = singles(dr, x, y, (("xmnc", SN, ("vss", "vcd", "ntd"), False), ("xmot", SMALL, ("vss", "otail", "ntd"), False),
+                           ("xnq3", SMALL, ("vss", "pck", "ntd"), False), ("xmkd", MKD, ("d6", "vkd", "vkd"), True),
+                           ("xd2r", D1R, ("vss", "rmid", "rmid"), True)), "vss", rail, top)
     dr.strip("p", x0, x, ty, "band1")
     right.append(x)
 
@@ -194,12 +199,9 @@ def devices(dr, x0, y0):
                ["otail", "oa", "loopa"], ["d8", "rtap"], None, rail) + GAP
     top.append(y + fw(PAIR) + 1.75)
     y = ty + LIFT
-    for name, d, nets, diode in (("xnk3", SMALL, ("pck", "pcd", "ncas"), False), ("xmcd", MCD, ("cfoot", "ncd", "ncd"), True),
-                                 ("xmcs", MCS, ("cdeg", "cmir", "loopb"), False), ("xmsr", MSR, ("rdeg", "rsink", "loopb"), False),
-                                 ("xmcr", MCR, ("rsink", "rin", "ncas"), False)):
-        dr.single(name, x + 0.9, y, d, nets, "vss", rail, diode=diode)
-        x += width(d) + GAP
-        top.append(y + fw(d) + 1.25)
+    x = singles(dr, x, y, (("xnk3", SMALL, ("pck", "pcd", "ncas"), False), ("xmcd", MCD, ("cfoot", "ncd", "ncd"), True),
+                           ("xmcs", MCS, ("cdeg", "cmir", "loopb"), False), ("xmsr", MSR, ("rdeg", "rsink", "loopb"), False),
+                           ("xmcr", MCR, ("rsink", "rin", "ncas"), False)), "vss", rail, top)
     dr.strip("p", x0, x, ty, "band2")
     well = max(top) + 0.3              # bottom of the n-well of bands 3 and 4, which joins the pocket's ring
     x = replica_pocket(dr, x + 0.6, well + 0.2)
@@ -231,11 +233,8 @@ def devices(dr, x0, y0):
                ["vdd", "pbd", "rgate"], ["pbd"], "vdd", rail) + GAP
     top.append(y + fw(BOOST) + 1.25)
     y = ty + LIFT
-    for name, d, nets, diode in (("xmpc", MPC, ("pbs", "pcd", "pcd"), True), ("xc3r", C3R, ("r3d", "rsum", "pcas"), False),
-                                 ("xm3r", M3R, ("rsrc3", "r3d", "rx"), False)):
-        dr.single(name, x + 0.9, y, d, nets, "vdd", rail, diode=diode)
-        x += width(d) + GAP
-        top.append(y + fw(d) + 1.25)
+    x = singles(dr, x, y, (("xmpc", MPC, ("pbs", "pcd", "pcd"), True), ("xc3r", C3R, ("r3d", "rsum", "pcas"), False),
+                           ("xm3r", M3R, ("rsrc3", "r3d", "rx"), False)), "vdd", rail, top)
     dr.strip("n", x0, x, ty, "band4")
     right.append(x)
     pen.box("nwell", x0 - 0.6, well, max(right[2:]) + 0.2, max(top) + 0.3)
@@ -259,10 +258,7 @@ def devices(dr, x0, y0):
                                       ("xmcl", FOLLOW, ("ctop", "vcd", "vcd"), True)])):
         x += 2.2
         start = x
-        for name, d, nets, diode in parts:
-            dr.single(name, x + 0.9, y, d, nets, well_net, rail, diode=diode)
-            x += width(d) + GAP
-            top.append(y + fw(d) + 1.25)
+        x = singles(dr, x, y, parts, well_net, rail, top)
         dr.strip("n", start, x, ty, well_net + "_well")
         pen.box("nwell", start - 0.6, ty - 0.3, x + 0.2, max(top) + 0.3)
     right.append(x)
