@@ -86,3 +86,27 @@ def test_command_line_takes_included_blocks():
     good = str(CASES / "netlist_good.sp")
     assert netlist_check.main([str(CASES / "netlist_include_block.sp"), good]) == 0
     assert netlist_check.main([str(CASES / "netlist_include_foreign.sp"), good]) == 1
+
+
+def device_size(text, name):
+    """Model and size fields of the one instance called name."""
+    lines = [line.split(";")[0].split() for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1, f"{name} appears {len(lines)} times"
+    fields = lines[0]
+    return [fields[5]] + sorted(field for field in fields[6:] if "=" in field)
+
+
+def test_levels_copies_match_the_replica():
+    bias = (ROOT / "circuits" / "bias.sp").read_text()
+    levels = (ROOT / "benches" / "levels.sp").read_text()
+    assert device_size(levels, "xsinkcopy") == device_size(bias, "xmsr")
+    assert device_size(levels, "xcascodecopy") == device_size(bias, "xmcr")
+
+
+def test_a_resized_copy_is_told_apart():
+    bias = (ROOT / "circuits" / "bias.sp").read_text()
+    resized = bias.replace("xmsr rsink loopb rdeg vss sky130_fd_pr__nfet_01v8 w=20 ", "xmsr rsink loopb rdeg vss sky130_fd_pr__nfet_01v8 w=10 ")
+    assert resized != bias
+    assert device_size(resized, "xmsr") != device_size(bias, "xmsr")
+    with pytest.raises(AssertionError):
+        device_size(bias, "xnosuch")
