@@ -118,8 +118,8 @@ xmpc pcd pcd pbs vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.35 nf=1 ad=0.41 as=0.41 p
 
 * filters, 300 kohm and about 10 pF for 53 kHz, on every line that leaves the block
 * each capacitor is a mos gate with a mim stacked over it, in long fingers, because the whole circuit simulates every
-* finger as a device of its own; every line sits past the gate's threshold at every corner,
-* where the gate gives 6.5 to 7.3 fF/um2 at ss_cold, so the filters stay within 10 % of 10 pF
+* finger as a device of its own; every line sits past its gate's threshold at every corner, and at ss_cold the gates
+* give 6.6 pF (pboost, vclamp) to 8.2 pF (nsink), so with the mims the filters hold 8.7 to 10.3 pF, 51 to 61 kHz
 * ntail and vclamp sit only 0.5 to 0.75 V over vss, so their gates are lvt
 xft ntd ntail vss sky130_fd_pr__res_high_po w=0.5 l=461
 xct vss ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=68 l=16.36 nf=4 ad=12.3 as=12.3 pd=86.45 ps=86.45

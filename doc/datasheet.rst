@@ -612,5 +612,5 @@ Known limits
 - The model is fitted without mismatch, so its offset is the systematic one. The mismatch offset is given by the
   offset row.
 - The leaves are drawn one by one and not yet assembled, so the routes between them are estimates. Together they
-  take 50,500 um2 before any route, against the 43,000 um2 planned for the analog IP, the bias block alone 30,633
+  take 50,700 um2 before any route, against the 43,000 um2 planned for the analog IP, the bias block alone 30,633
   um2. The crossings were last run before the leaves were drawn.

@@ -155,5 +155,5 @@ The plan was reviewed before any circuit was designed, and read a second time la
    * - DR29
      - Inside the analog top, the sequencer's transistors would join every row's netlist and its 1,100 um2 would not fit, because the leaves already come close to the budget.
      - risks CI time and area
-     - The sequencer will sit beside the analog top in a wrapper. The leaves are drawn, but not yet assembled, and they add up to 50,500 um2 before any route, against 43,000 um2 for the analog IP, the bias block alone 30,633 um2.
+     - The sequencer will sit beside the analog top in a wrapper. The leaves are drawn, but not yet assembled, and they add up to 50,700 um2 before any route, against 43,000 um2 for the analog IP, the bias block alone 30,633 um2.
      - No area row yet (listed in ``signoff/pending``). The CI time of a clean clone is measured at each landing.

@@ -92,7 +92,7 @@ The clamp must carry a 20 mA pulse, so both buses are sized for it at 1 mA for e
 
 The block takes 817 um2, against 400 um2 planned. The diffusion of the row alone is about 560 um2 with the 0.36 um stripes of ``layout/devices.py``, so 1000 um of gate at l = 0.18 does not fit in 400 um2.
 
-Extraction adds 327 fF of wiring, most of it from in to the return and to the substrate (the n-well over the substrate, the metal 2 sheets over the stripes of the other net, and the interleaved stripes themselves). ``signoff/clamp.toml`` extracts the clamp with wire resistance (``parasitics = "rc"``), so its row sees the drop of the pulse current in the metal. ``signoff/tica.toml`` takes it with capacitance only, because the 2,468 resistors of each clamp made a bench of the whole circuit run more than ten times as long.
+Extraction adds 330 fF of wiring (clean-clone CI run of 2026-12-21 started at 20:18), most of it from in to the return and to the substrate (the n-well over the substrate, the metal 2 sheets over the stripes of the other net, and the interleaved stripes themselves). ``signoff/clamp.toml`` extracts the clamp with wire resistance (``parasitics = "rc"``), so its row sees the drop of the pulse current in the metal. ``signoff/tica.toml`` takes it with capacitance only, because wire resistance brings thousands of resistors into every clamp (7,810 in the clamp of 20 fingers), and with the first clamp of 100 fingers a bench of the whole circuit ran more than ten times as long.
 
 Second combiner
 ---------------
@@ -418,7 +418,7 @@ xrtb stands at the right end of the filter column with its vss head at the botto
 Capacitors
 ----------
 
-Each filter capacitor is a MOS gate (136/8 in eight fingers, 160/8 for xcb) with its MIM centred over it, and xcc of the replica loop is drawn in the same way (72/8 in four fingers under a 31 by 16 um MIM). Drain, source and body of each MOS gate are on the rail, vss for the nfets and vdd for xcp in its n-well, and its gate is the line. The metal 3 plate reaches the rail bus through a tab beyond the capm, because no via2 may lie under it, and the top plate runs out on metal 4 past the plate's left edge, where the gate pad comes down to it on metal 3. xcq (70 by 70 um) lies over xfq, its plate on vdd and its top plate on pcas.
+Each filter capacitor is a MOS gate (68/16.36 in four fingers, 80/16.36 for xcb) with its MIM centred over it, and xcc of the replica loop is drawn in the same way (36/16.36 in two fingers under a 31 by 16 um MIM). The fingers are long and few because the whole circuit would simulate each as a device of its own, and a tile keeps the width that eight fingers of 8 um gave. Drain, source and body of each MOS gate are on the rail, vss for the nfets and vdd for xcp in its n-well, and its gate is the line. The metal 3 plate reaches the rail bus through a tab beyond the capm, because no via2 may lie under it, and the top plate runs out on metal 4 past the plate's left edge, where the gate pad comes down to it on metal 3. xcq (70 by 70 um) lies over xfq, its plate on vdd and its top plate on pcas.
 
 LVS keeps the MOS capacitors. With drain, source and body on one net and the gate on another, a MOS gate is not a shorted device, and netgen compares it on both sides, gate included. A copy of the layout with the gate of xcs contacted to ncas failed LVS.
 
@@ -534,7 +534,7 @@ Sign-off
    * - Area
      - 30,633 um2, 185.1 by 165.5 um
    * - Extracted wiring
-     - 2845 fF in all, most of it on vss and vdd
+     - 2762 fF in all, most of it on vss and vdd (clean-clone CI run of 2026-12-21 started at 20:18, with the gates in four fingers)
    * - Startup ratio (row bias_startup, 0.95 to 1.05)
      - 0.9999985 (ff_hot) to 0.9999999 (ss_hot) at the five corners
    * - Layout fault: one unit of the divider shorted in metal 1

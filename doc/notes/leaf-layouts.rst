@@ -72,7 +72,7 @@ Bias block
 Whole circuit
 -------------
 
-- With the clamp extracted with wire resistance, each clamp brought about 6,000 resistors into every bench of the
+- With the clamp extracted with wire resistance, each clamp of the first layout (100 fingers) brought about 6,000 resistors into every bench of the
   whole circuit, and a bench at tt ran for more than ten times as long. The whole circuit takes the clamp with
   capacitance only, and the clamp's own row judges its current with the drop in its metal.
 - Every finger of an extracted leaf is a device instance of its own, and ngspice spends most of a short run setting

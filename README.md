@@ -36,6 +36,8 @@ Each drawn leaf is judged alone by its own configuration. The figures below come
 | balun | `signoff/balun.toml` | 2,395 | balun_offset -9.8 to +10.5 mV at tt (3 sigma of 30 samples), within 15 |
 | bias | `signoff/bias.toml` | 30,633 | bias_startup 1.000 at every corner, within 0.95 to 1.05 |
 
+Their benches are `benches/core_bw.sp`, `restore_offset.sp`, `clamp_current.sp`, `keeper_rest.sp`, `lpf_corner.sp`, `balun_offset.sp` and `bias_startup.sp`. Each drives its block from the bias block's schematic where it needs a bias line, and the balun's bench loads it with the comparator's input stage.
+
 ## Ports
 
 | Port | Direction | Description |
