@@ -8,7 +8,8 @@ xtt tail tin vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.5
 * error pair
 * small, because the charge that the pair's gate takes from x during a pulse comes back after it: at ss_hot an
 * 8 um2 pair moved the output by 12 uV 20 ns after a 60 uA pulse, this one by 1.3 uV
-* the rx side is 7 % wider, so the loop holds x 3 to 4 mV above rx and a dark pair's restorer rests on its floor;
+* the rx side is 7 % wider, so the loop holds x 3 to 4 mV above rx and, without mismatch, a dark pair's restorer
+* rests on its floor;
 * the ambient light step at ss_hot is least at this width, since a wider rx side slows the fall and a narrower one the rise
 xpa da x tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb db rx tail vss sky130_fd_pr__nfet_01v8 w=2.14 l=2 nf=1 ad=0.62 as=0.62 pd=4.86 ps=4.86

@@ -405,8 +405,9 @@ Ambient light and overloads
 
 Ambient light puts a dc current on every input, which the sinks would otherwise have to take from M1, so x would
 rise and M3 lose current. A restorer for each pair (``circuits/restore.sp``, ``doc/notes/restorer.rst``) holds the
-pair's x at the replica's rx by adding sink current at the pair's two inputs. It holds x 3 to 4 mV above rx, so a
-dark pair's restorer turns its sinks off and rests on a floor where they carry tens of nA. With 50 uA on every
+pair's x at the replica's rx by adding sink current at the pair's two inputs. It holds x 3 to 4 mV above rx, so
+without mismatch a dark pair's restorer turns its sinks off and rests on a floor where they carry tens of nA. Under
+mismatch a pair whose x stands above that target keeps its restorer's sinks on in the dark. With 50 uA on every
 input the transimpedance is 72.83 to 76.39 dBOhm, against 63.9 dBOhm at ss_hot without the restorers, and the
 bandwidth is at least 143.0 MHz (ss_hot). From 0 to 100 uA of ambient light on every input the transimpedance of
 input 1 rises by 0.3 to 1.2 dB (1.2 dB at ff_cold).
@@ -460,8 +461,9 @@ under mismatch is 1.75 % at 3 sigma of 30 samples at tt (1.61 % at ss_cold) agai
 out of reach after three attempts (``doc/notes/x-level-mismatch.rst``). And the restorer has no hold: with 50 uA
 of ambient light on every input, a 2 mA pulse leaves the output 12 to 56 mV off its baseline 30 ns after its flat
 top (schematic netlists, ``make hold-attempts`` of 2026-12-21, whose three attempts at a hold are recorded in
-``doc/notes/restorer.rst``). In the dark the restorer rests on its floor, where a pulse's push does not reach the
-sinks, so the recovery, recovery_hard and burst rows are met.
+``doc/notes/restorer.rst``). Without mismatch the restorer rests on its floor in the dark, where a pulse's push
+does not reach the sinks, so the recovery, recovery_hard and burst rows are met. Under mismatch a restorer that is
+on in the dark is pushed by a 2 mA pulse, and the output then fails the recovery row's 5 mV 30 ns after the peak.
 
 Channel model
 -------------
@@ -517,15 +519,15 @@ The offset is the systematic one and is below 1 uV at every corner.
      - 7.40
      - 0.373
 
-The worst gap is at most 0.37 dB (ff_hot). An integrator can use the model alone:
+The worst gap is at most 0.37 dB (ff_hot). An integrator can use the model alone for the pulse peak:
 
 .. code-block:: text
 
     make model CORNER=tt
     python3 model/tica.py build/model/tt.json --input 1 --peak-ua 30
 
-prints the pulse peak in mV and the time in ps from the pulse start at which the output crosses the comparator
-threshold.
+prints the pulse peak in mV and the time in ps from the pulse start at which the model's output crosses the
+comparator threshold.
 
 Walk error
 ----------
@@ -533,7 +535,8 @@ Walk error
 The walk error is the crossing time of a pulse less that of a pulse at the clamp level, at a comparator threshold
 of 15 mV on the differential output. The threshold sits above the 3 sigma offset (11.4 mV) with room for the output
 noise. ``make walk`` computes it from the model at every corner, for each input, and reports
-the worst input.
+the worst input. Only the model's pulse peak is held to the transistors. Its single pole leaves out the circuit's
+delay, so on the transistors the crossings come later and the walk is larger than in this table.
 
 .. image:: walk_error.png
 

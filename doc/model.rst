@@ -76,7 +76,7 @@ keeps the clamp level above 250 uA at every corner.
 Use
 ---
 
-``python3 model/tica.py PARAMS.json --input N --peak-ua A`` prints ``peak_mv`` and ``crossing_ps`` (from the
-pulse start) for one input. ``make model CORNER=tt`` fits the model at one corner and copies its parameters to
-``build/model/tt.json``. ``make walk`` draws the walk error of every corner from the model of the last signoff
-run into ``doc/walk_error.png`` and ``doc/walk_error.rst``.
+``python3 model/tica.py PARAMS.json --input N --peak-ua A`` prints ``peak_mv`` and ``crossing_ps`` (the model's,
+earlier than the transistors', from the pulse start) for one input. ``make model CORNER=tt`` fits the model at one
+corner and copies its parameters to ``build/model/tt.json``. ``make walk`` draws the walk error of every corner
+from the model of the last signoff run into ``doc/walk_error.png`` and ``doc/walk_error.rst``.

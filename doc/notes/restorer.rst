@@ -14,10 +14,10 @@ pulse or an overload can move the integrator at no more than the tail current. T
 (an lvt pfet mirror on each side and an nfet mirror) into 0.65 pF on ctl, which is the gate of one nfet sink at
 each input of the pair. The rx side of the pair is 7 % wider, so the loop holds x 3 to 4 mV above rx.
 
-A dark pair's x sits within about 1 mV of rx at every corner, below that target, so a dark restorer turns its sinks
-off. ctl then rests on a floor: a follower holds it where a copy of the sinks carries 11 to 20 nA, and the sinks
-carry 17 to 66 nA (schematic, 2026-12-21). From there an ambient edge reaches the sinks' working range after a small swing of ctl. The
-sinks are near weak inversion for the same reason.
+Without mismatch a dark pair's x sits within about 1 mV of rx at every corner, below that target, so a dark restorer
+turns its sinks off. ctl then rests on a floor: a follower holds it where a copy of the sinks carries 11 to 20 nA,
+and the sinks carry 17 to 66 nA (schematic, 2026-12-21). From there an ambient edge reaches the sinks' working range
+after a small swing of ctl. The sinks are near weak inversion for the same reason.
 
 The loop is broken between ctl and the sinks' gate, which are separate ports joined in ``circuits/tica.sp``, and
 the stability bench probes it with 50 uA of ambient on every input. It has 52.2 to 61.1 deg of phase margin (release
@@ -70,8 +70,12 @@ hold is not built. With 50 uA of ambient light on every input a 2 mA pulse moves
 after the flat top and by up to 73 mV within the microsecond after it (overload_ambient bench). About 40 % of it
 builds up while the pulse lasts: the pair is switched fully to the x side, and ctl rises at the tail current. The
 rest comes after the pulse, because the rx side's diode has lost its current and the nfet mirror behind it takes
-about 100 ns to deliver its share again. A dark restorer rests on its floor, where neither reaches the sinks, so the
-dark rows recovery, recovery_hard and burst are met.
+about 100 ns to deliver its share again. Without mismatch a dark restorer rests on its floor, where neither reaches
+the sinks, so the dark rows recovery, recovery_hard and burst are met. Under mismatch a pair whose x stands above
+the restorer's target keeps its sinks on in the dark, in their working range. A 2 mA pulse on that pair then drives
+x far above rx, the integrator climbs, and the sinks pull x and the output well after the pulse, so the output fails
+the recovery row's 5 mV 30 ns after the peak. The recovery, recovery_hard and burst benches run without mismatch,
+and the levels bench, which runs mismatch samples, reads x alone, so no bench of the project measures this case.
 
 Three attempts were made. Each is a patch in ``benches/variants/``, and ``make hold-attempts`` runs it against the
 design at the five corners on the schematics. The figures below are from that run of 2026-12-21 on the design of
