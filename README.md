@@ -94,7 +94,7 @@ The tica run ended SIGNOFF OPEN: every row that failed is recorded as out of rea
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this design flow, together with ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A) and Python 3 with NumPy, Matplotlib, pytest and the klayout module. `make` installs the Python packages into `build/venv` on first use, and `.ci/run` draws the core with `make gds`, runs `make test` and fails if a tool is missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that fails is on the pending list.
+The project needs `signoff`, the sign-off command of this design flow, together with ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A) and Python 3 with NumPy, Matplotlib, pytest and the klayout module. `make` installs the Python packages into `build/venv` on first use, and `.ci/run` draws the core and the leaves with `make gds`, runs `make test` and fails if a tool is missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that fails is on the pending list.
 
 ## Use
 
@@ -102,7 +102,7 @@ On a fresh machine with the tools above, from the project's root:
 
 ```
 make tt      # every bench of the whole circuit at tt, printing its figures
-make gds     # draws the core into build/gds/core.gds
+make gds     # draws the core and every leaf into build/gds/LEAF.gds
 make test    # the test command: pytest, then signoff run on every configuration in signoff/
 ```
 
