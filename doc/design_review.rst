@@ -120,7 +120,7 @@ The plan was reviewed before any circuit was designed, and read a second time la
    * - DR22
      - A restorer that senses M1's gate-source voltage reads through 1/gm1, about 200 ohm, so each mV of its offset adds 5 uA of sink current. Mismatch of M1 against its quarter-size replica alone gives 2.5 mV at one sigma, and at 3 sigma a pair's x moves about 60 mV, past M1's 50 mV margin at ss_cold, on a dark die. The levels rows run without mismatch and cannot see it.
      - blocks x_level on a dark die
-     - Each pair's restorer compares x with the replica's rx, and without mismatch a dark restorer rests with its sinks off, so its own offset cannot pull a dark x down. Under mismatch it pulls an x that stands above its target, rx plus the designed 3 to 4 mV and its own offset, down to that target and no further. The levels bench also runs 30 mismatch samples at tt and ss_cold. The restorer only adds sink current, so a pair whose x sits below rx keeps the mismatch of the sinks, R1 and the replica, of which the core's own R1 and sink degeneration give 0.52 % at one sigma. A replica at full scale and two restorers that hold a dark x at rx were tried and recorded (x level under mismatch).
+     - Each pair's restorer compares x with the replica's rx, and without mismatch a dark restorer rests with its sinks off, so its own offset cannot pull a dark x down. Under mismatch it pulls an x that stands above its target, rx plus the designed 3 to 4 mV and its own offset, down to that target and holds it there in the dark; a pulse can push it further (DR23). The levels bench also runs 30 mismatch samples at tt and ss_cold. The restorer only adds sink current, so a pair whose x sits below rx keeps the mismatch of the sinks, R1 and the replica, of which the core's own R1 and sink degeneration give 0.52 % at one sigma. A replica at full scale and two restorers that hold a dark x at rx were tried and recorded (x level under mismatch).
      - Row x_level at every corner, met. Rows x_level_a_mismatch and x_level_b_mismatch, 3 sigma of 30 samples at tt and ss_cold, unmet and out of reach after three recorded attempts, listed in ``signoff/pending``.
    * - DR23
      - During a 2 mA pulse boost falls near 0 V and x rises to vdd, so a restorer's sensed error is near 2 V for about 8 ns. An unclipped integrator settles where its average error is zero, which at 1 MHz is about 75 uA of wrong sink current.
